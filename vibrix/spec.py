@@ -1,0 +1,303 @@
+"""Front-end specification"""
+
+import copy
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+# Kit facts that bound the spec
+GRID_UM = 0.005
+CAPM_MIN_WIDTH_UM = 1.0
+CAPM_BOTTOM_ENCLOSURE_UM = 0.14
+CAPM_TO_OTHER_MET3_UM = 1.34
+TAB_DEPTH_UM = 0.27
+
+# Default spec of the front end
+DEFAULT = {
+    "unit": {
+        "size_um": 3.0,
+        "per_cu": 2,
+    },
+    "array": {
+        "segments": ["PL", "PR", "NL", "NR"],
+        "weights": {"B6": 32, "B5": 16, "B4": 8, "B3r": 8, "B2": 4, "B1": 2, "B0": 1},
+        "redundant": "B3r",
+        "rows": 24,
+        "columns": 24,
+        "pitch_um": 5.0,
+        "dummy_rings": 1,
+    },
+    "references": {
+        "vr_p": 0.55,
+        "vr_cm": 0.275,
+        "vr_ad": 0.34375,
+    },
+    "input": {
+        "common_mode": 0.9,
+    },
+    "parasitic": {
+        "top_plate_max": 0.08,
+    },
+    "guard_ring": {
+        "width_um": 1.0,
+        "clearance_um": 2.0,
+    },
+    "switch": {
+        "averaging_w_um": 8.0,
+        "averaging_l_um": 0.15,
+        "hold_w_um": 8.0,
+        "hold_l_um": 0.15,
+        "sampling_w_um": 60.0,
+        "sampling_l_um": 0.15,
+    },
+    "string": {
+        "units": 8,
+        "vr_ad_tap": 5,
+        "vr_cm_tap": 4,
+        "sheet_ohm": 325.0,
+        "total_ohm": 11000.0,
+    },
+}
+
+
+class SpecError(ValueError):
+    """A spec that cannot be drawn, with the field that is wrong"""
+
+    def __init__(self, field, message):
+        super().__init__(f"spec field '{field}': {message}")
+        self.field = field
+
+
+@dataclass(frozen=True)
+class Spec:
+    """A checked front-end spec"""
+
+    data: dict
+
+    def __getitem__(self, section):
+        return self.data[section]
+
+    @property
+    def unit_um(self):
+        return self.data["unit"]["size_um"]
+
+    @property
+    def per_cu(self):
+        return self.data["unit"]["per_cu"]
+
+    @property
+    def weights(self):
+        return dict(self.data["array"]["weights"])
+
+    @property
+    def segments(self):
+        return list(self.data["array"]["segments"])
+
+    @property
+    def redundant(self):
+        return self.data["array"]["redundant"]
+
+    @property
+    def rows(self):
+        return self.data["array"]["rows"]
+
+    @property
+    def columns(self):
+        return self.data["array"]["columns"]
+
+    @property
+    def pitch_um(self):
+        return self.data["array"]["pitch_um"]
+
+    @property
+    def units_per_segment(self):
+        return self.per_cu * sum(self.weights.values())
+
+    @property
+    def drawn_units(self):
+        return self.units_per_segment * len(self.segments)
+
+    @property
+    def inner_dummies(self):
+        return self.rows * self.columns - self.drawn_units
+
+    def with_changes(self, changes):
+        """Return a new checked spec with sections overridden"""
+        return make(changes, base=self.data)
+
+
+def _merge(base, changes, path=""):
+    merged = copy.deepcopy(base)
+    for key, value in changes.items():
+        where = f"{path}.{key}" if path else key
+        if key not in base:
+            raise SpecError(where, "unknown key")
+        if isinstance(base[key], dict) and key != "weights":
+            if not isinstance(value, dict):
+                raise SpecError(where, f"expected a table, got {type(value).__name__}")
+            merged[key] = _merge(base[key], value, where)
+        else:
+            merged[key] = copy.deepcopy(value)
+    return merged
+
+
+def _number(data, field):
+    section, key = field.split(".")
+    value = data[section][key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SpecError(field, f"expected a number, got {type(value).__name__}")
+    if not math.isfinite(value):
+        raise SpecError(field, "must be finite")
+    return float(value)
+
+
+def _positive(data, field):
+    value = _number(data, field)
+    if value <= 0:
+        raise SpecError(field, f"must be positive, got {value}")
+    return value
+
+
+def _integer(data, field, least=1):
+    section, key = field.split(".")
+    value = data[section][key]
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise SpecError(field, f"expected a whole number, got {type(value).__name__}")
+    if value < least:
+        raise SpecError(field, f"must be at least {least}, got {value}")
+    return value
+
+
+def _on_grid(value, field):
+    steps = value / GRID_UM
+    if abs(steps - round(steps)) > 1e-6:
+        raise SpecError(field, f"{value} um is off the {GRID_UM * 1000:.0f} nm grid")
+
+
+def _check_weights(data):
+    weights = data["array"]["weights"]
+    if not isinstance(weights, dict) or not weights:
+        raise SpecError("array.weights", "expected a table of group names and unit counts")
+    for name, count in weights.items():
+        if isinstance(count, bool) or not isinstance(count, int):
+            raise SpecError(f"array.weights.{name}", f"expected a whole number, got {type(count).__name__}")
+        if count < 1:
+            raise SpecError(f"array.weights.{name}", f"must be at least 1, got {count}")
+    redundant = data["array"]["redundant"]
+    if not isinstance(redundant, str):
+        raise SpecError("array.redundant", f"expected a group name, got {type(redundant).__name__}")
+    if redundant not in weights:
+        raise SpecError("array.redundant", f"'{redundant}' is not a group of array.weights")
+
+    # Require 1, 2, 4 ... with no gap, plus one copy for the redundant group
+    binary = sorted(count for name, count in weights.items() if name != redundant)
+    expected = [2**k for k in range(len(binary))]
+    if binary != expected:
+        raise SpecError("array.weights", f"weights {binary} are not the binary series {expected}")
+    if weights[redundant] not in binary[:-1]:
+        raise SpecError("array.weights", f"redundant group {redundant} = {weights[redundant]} "
+                        "must repeat a binary weight below the largest")
+
+
+def _check_segments(data):
+    segments = data["array"]["segments"]
+    if not isinstance(segments, list) or not all(isinstance(name, str) for name in segments):
+        raise SpecError("array.segments", "expected a list of segment names")
+    if sorted(segments) != ["NL", "NR", "PL", "PR"]:
+        raise SpecError("array.segments", f"must be PL, PR, NL and NR, got {segments}")
+
+
+def _check_grid(data):
+    unit = data["unit"]["size_um"]
+    per_cu = data["unit"]["per_cu"]
+    rows = _integer(data, "array.rows", least=2)
+    columns = _integer(data, "array.columns", least=2)
+    _integer(data, "array.dummy_rings", least=1)
+    if rows % 4:
+        raise SpecError("array.rows", f"{rows} rows cannot be shared equally by the TP and TN rows of both halves")
+    if columns % 2:
+        raise SpecError("array.columns", f"{columns} columns have no point-symmetric pairs for every slot")
+    units = per_cu * sum(data["array"]["weights"].values()) * len(data["array"]["segments"])
+    if units > rows * columns:
+        raise SpecError("array.rows", f"{units} drawn units do not fit a {rows} by {columns} grid")
+    if (rows * columns - units) % 4:
+        raise SpecError("array.rows", f"{rows * columns - units} inner dummies cannot be split over both sides in pairs")
+
+    # Keep capm.11 between a unit and the next unit's bottom plate and its tab
+    pitch = data["array"]["pitch_um"]
+    least = unit + CAPM_BOTTOM_ENCLOSURE_UM + CAPM_TO_OTHER_MET3_UM + TAB_DEPTH_UM
+    if pitch < least - 1e-9:
+        raise SpecError("array.pitch_um", f"{pitch} um is below {least:.3f} um for {unit} um units")
+
+
+def _check_references(data):
+    vr_p = _positive(data, "references.vr_p")
+    vr_cm = _positive(data, "references.vr_cm")
+    vr_ad = _positive(data, "references.vr_ad")
+    if abs(vr_cm - vr_p / 2) > 1e-9:
+        raise SpecError("references.vr_cm", f"must be VR_P / 2 = {vr_p / 2}, got {vr_cm}")
+    if abs(vr_ad - (vr_cm + vr_p / 8)) > 1e-9:
+        raise SpecError("references.vr_ad", f"must be VR_CM + VR_P / 8 = {vr_cm + vr_p / 8}, got {vr_ad}")
+    if vr_p > 0.6:
+        raise SpecError("references.vr_p", f"{vr_p} V is above the 0.6 V that a plain nfet switch passes")
+
+
+def _check_string(data):
+    units = _integer(data, "string.units", least=2)
+    for field in ("string.vr_ad_tap", "string.vr_cm_tap"):
+        tap = _integer(data, field)
+        if tap >= units:
+            raise SpecError(field, f"tap {tap} is not inside a string of {units} units")
+    _positive(data, "string.sheet_ohm")
+    _positive(data, "string.total_ohm")
+
+
+def _check(data):
+    # Check types and signs
+    unit = _positive(data, "unit.size_um")
+    _integer(data, "unit.per_cu")
+    pitch = _positive(data, "array.pitch_um")
+    _positive(data, "input.common_mode")
+    cp = _number(data, "parasitic.top_plate_max")
+    if not 0 <= cp < 1:
+        raise SpecError("parasitic.top_plate_max", f"must be a fraction from 0 to 1, got {cp}")
+    ring = _positive(data, "guard_ring.width_um")
+    clearance = _positive(data, "guard_ring.clearance_um")
+    for key in data["switch"]:
+        _positive(data, f"switch.{key}")
+
+    # Check the drawing grid and the kit's capm width
+    for value, field in ((unit, "unit.size_um"), (pitch, "array.pitch_um"),
+                         (ring, "guard_ring.width_um"), (clearance, "guard_ring.clearance_um")):
+        _on_grid(value, field)
+    if unit < CAPM_MIN_WIDTH_UM:
+        raise SpecError("unit.size_um", f"{unit} um is below the kit's capm width of {CAPM_MIN_WIDTH_UM} um (capm.1)")
+
+    _check_segments(data)
+    _check_weights(data)
+    _check_grid(data)
+    _check_references(data)
+    _check_string(data)
+
+
+def make(changes=None, base=None):
+    """Return a checked spec: the base (default: the plan's) with changes"""
+    merged = _merge(DEFAULT if base is None else base, changes or {})
+    _check(merged)
+    return Spec(merged)
+
+
+def load(path):
+    """Return the checked spec of a TOML file of changes to the default"""
+    path = Path(path)
+    try:
+        changes = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SpecError("file", f"{path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError("file", f"{path} is not TOML: {error}") from None
+    return make(changes)
+
+
+default = make()
