@@ -11,7 +11,7 @@ GRID_UM = 0.005
 CAPM_MIN_WIDTH_UM = 1.0
 CAPM_BOTTOM_ENCLOSURE_UM = 0.14
 CAPM_TO_OTHER_MET3_UM = 1.34
-TAB_DEPTH_UM = 0.27
+TAB_DEPTH_UM = 0.32
 
 # Default spec of the front end
 DEFAULT = {
@@ -59,6 +59,9 @@ DEFAULT = {
         "total_ohm": 11000.0,
     },
 }
+
+# Changes that give the small test array: three groups per segment in a 4 by 8 grid
+SMALL_ARRAY = {"array": {"weights": {"B1": 2, "B0": 1, "B0r": 1}, "redundant": "B0r", "rows": 4, "columns": 8}}
 
 
 class SpecError(ValueError):
@@ -256,7 +259,9 @@ def _check_string(data):
 def _check(data):
     # Check types and signs
     unit = _positive(data, "unit.size_um")
-    _integer(data, "unit.per_cu")
+    per_cu = _integer(data, "unit.per_cu")
+    if per_cu % 2:
+        raise SpecError("unit.per_cu", f"{per_cu} drawn units per Cu leave odd groups with no point-symmetric pairs")
     pitch = _positive(data, "array.pitch_um")
     _positive(data, "input.common_mode")
     cp = _number(data, "parasitic.top_plate_max")
