@@ -61,6 +61,17 @@ class Placement:
         return result
 
 
+def centroid_errors(placement, tolerance=0.005):
+    """Return the groups whose centroid is off the array centre, worst first"""
+    cx, cy = placement.centre
+    errors = []
+    for net, (x, y) in placement.centroids().items():
+        offset = max(abs(x - cx), abs(y - cy))
+        if offset > tolerance:
+            errors.append((offset, net))
+    return [(net, offset) for offset, net in sorted(errors, reverse=True)]
+
+
 def _column_order(columns):
     """Return columns from the centre outward, alternating sides"""
     order = []

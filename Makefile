@@ -1,0 +1,45 @@
+# Build and check the vibrix front end
+
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+SPEC ?=
+SPEC_FLAG := $(if $(SPEC),--spec $(SPEC),)
+CELLS := cdac_array mim_array_small guard_ring_sub guard_ring_nwell
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all install sizing gds netlists check test check-rules signoff clean
+
+all: sizing gds netlists
+
+# Install the package and its imports into a local venv
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+# Size the array before anything is drawn
+sizing: install
+	$(PYTHON) -m vibrix.sizing_report $(SPEC_FLAG) --out build/sizing
+
+gds: install sizing
+	$(PYTHON) -m vibrix.cells $(SPEC_FLAG) --out build/gds
+
+netlists: install
+	$(PYTHON) -m vibrix.netlists $(SPEC_FLAG) --out build/netlists
+
+check: test check-rules signoff
+
+test: install
+	$(PYTHON) -m pytest -q tests
+
+check-rules: gds
+	$(PYTHON) -m vibrix.rules $(GDS)
+
+signoff: gds netlists
+	signoff run signoff/frontend.toml
+
+clean:
+	rm -rf build

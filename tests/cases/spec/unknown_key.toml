@@ -1,0 +1,4 @@
+# A misspelt key
+# field: array.colums
+[array]
+colums = 24

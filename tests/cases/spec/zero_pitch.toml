@@ -1,0 +1,4 @@
+# A grid pitch of zero
+# field: array.pitch_um
+[array]
+pitch_um = 0.0

@@ -1,0 +1,47 @@
+"""Cells and primitives"""
+
+import pytest
+
+from vibrix import kit, spec as specs
+from vibrix.cells import CELLS
+from vibrix.guard import guard_ring
+from vibrix.netlists import array_nets
+
+
+def layer_name(polygon):
+    for name, pair in kit.LAYERS.items():
+        if pair == (polygon.layer, polygon.datatype):
+            return name
+    raise AssertionError(f"shape on unknown layer {polygon.layer}/{polygon.datatype}")
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_every_shape_keeps_half_its_spacing_inside_the_box(name):
+    drawing = CELLS[name](specs.default)
+    x0, y0, x1, y1 = drawing.box
+    print(f"{name}: box {drawing.box}")
+    for polygon in drawing.cell.polygons:
+        layer = layer_name(polygon)
+        if layer in ("boundary", "mark"):
+            continue
+        margin = kit.SPACING.get(layer, 0) / 2
+        (px0, py0), (px1, py1) = polygon.bounding_box()
+        assert px0 >= x0 + margin - 1e-6 and py0 >= y0 + margin - 1e-6, (layer, polygon.bounding_box())
+        assert px1 <= x1 - margin + 1e-6 and py1 <= y1 - margin + 1e-6, (layer, polygon.bounding_box())
+
+
+def test_array_labels_every_port_in_the_top_cell():
+    drawing = CELLS["cdac_array"](specs.default)
+    labels = {label.text for label in drawing.cell.labels}
+    for net in ["TP", "TN", "VSS"] + array_nets(specs.default):
+        assert net in labels, net
+
+
+def test_unknown_ring_kind_is_refused():
+    with pytest.raises(ValueError, match="nokit"):
+        guard_ring("nokit", (0, 0, 10, 10))
+
+
+def test_empty_ring_box_is_refused():
+    with pytest.raises(ValueError, match="empty"):
+        guard_ring("sub", (0, 0, 0, 10))
