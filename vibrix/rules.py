@@ -1,0 +1,690 @@
+"""Own layout rules"""
+
+import argparse
+import sys
+from collections import deque
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from vibrix.kit import LABELS, LAYERS, RING_KINDS
+from vibrix.spec import GRID_UM
+
+DUMMY_RULE = "dummy ring"
+GUARD_RULE = "guard ring"
+RULES = (DUMMY_RULE, GUARD_RULE)
+
+GROUND = "VSS"
+GUARD_PREFIX = "guard="
+
+# Conductors that carry a net, and the cuts that join them
+CONDUCTORS = ("tap", "li1", "met1", "met2", "met3", "capm", "met4", "met5")
+CUTS = (
+    ("tap", "licon", "li1"),
+    ("li1", "mcon", "met1"),
+    ("met1", "via1", "met2"),
+    ("met2", "via2", "met3"),
+    ("met4", "via4", "met5"),
+)
+
+# Failures named in full on one line
+LISTED = 5
+
+
+@dataclass
+class Verdict:
+    """Outcome of one rule on one cell"""
+
+    cell: str
+    rule: str
+    passed: bool
+    text: str
+
+    def line(self):
+        if self.passed:
+            return f"{self.cell}: {self.rule}: {self.text}"
+        return f"{self.cell}: {self.rule} FAIL: {self.text}"
+
+
+@dataclass
+class Unit:
+    """One MIM unit, found by its capm shape"""
+
+    box: db.Box
+    point: db.Point
+    x2: int
+    y2: int
+
+
+@dataclass
+class Array:
+    """MIM units on one lattice, indexed by column and row from the lower left"""
+
+    pitch_x2: int
+    pitch_y2: int
+    origin_x2: int
+    origin_y2: int
+    columns: int
+    rows: int
+    units: dict = field(default_factory=dict)
+
+    def ring(self):
+        for row in range(self.rows):
+            for column in range(self.columns):
+                if row in (0, self.rows - 1) or column in (0, self.columns - 1):
+                    yield column, row
+
+    def inside(self):
+        for row in range(1, self.rows - 1):
+            for column in range(1, self.columns - 1):
+                yield column, row
+
+    def centre(self, column, row):
+        return (
+            (self.origin_x2 + column * self.pitch_x2) / 2,
+            (self.origin_y2 + row * self.pitch_y2) / 2,
+        )
+
+
+def count(number, noun, plural=None):
+    """A number with its noun in the right form"""
+    if number == 1:
+        return f"1 {noun}"
+    return f"{number} {plural or noun + 's'}"
+
+
+def inner_point(polygon):
+    """A point inside a polygon, for probing its net"""
+    centre = polygon.bbox().center()
+    if polygon.inside(centre):
+        return centre
+    for piece in polygon.decompose_trapezoids():
+        centre = piece.bbox().center()
+        if polygon.inside(centre):
+            return centre
+    return next(polygon.each_point_hull())
+
+
+class FlatCell:
+    """A top cell flattened, with its shapes, labels and nets"""
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        self.name = top.name
+        self.dbu = layout.dbu
+        self.tolerance = max(1, round(GRID_UM / layout.dbu))
+        self._regions = {}
+        self._nets = None
+
+        # Flatten so that every shape and label sits in the top cell
+        top.flatten(-1, True)
+
+    def index(self, pair):
+        return self.layout.layer(*pair)
+
+    def region(self, name):
+        if name not in self._regions:
+            self._regions[name] = db.Region(self.top.shapes(self.index(LAYERS[name])))
+        return self._regions[name]
+
+    def polygons(self, pair):
+        return [s.polygon for s in self.top.shapes(self.index(pair)).each() if not s.is_text()]
+
+    def texts(self, pair):
+        found = []
+        for shape in self.top.shapes(self.index(pair)).each():
+            if shape.is_text():
+                text = shape.text
+                found.append((text.string, db.Point(text.x, text.y)))
+        return found
+
+    def nets(self):
+        if self._nets is None:
+            self._nets = Nets(self)
+        return self._nets
+
+    # Format coordinates in um
+    def at(self, x, y):
+        return f"({x * self.dbu:.3f}, {y * self.dbu:.3f}) um"
+
+    def span(self, box):
+        return (
+            f"({box.left * self.dbu:.3f}, {box.bottom * self.dbu:.3f})"
+            f"-({box.right * self.dbu:.3f}, {box.top * self.dbu:.3f}) um"
+        )
+
+    def length(self, value):
+        return f"{value * self.dbu:.3f}"
+
+
+class Nets:
+    """Connectivity of a flat cell and the labels on each net"""
+
+    def __init__(self, cell):
+        layout = cell.layout
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell.top, []))
+        self.l2n = l2n
+
+        # Make one extraction layer per drawn layer
+        names = set(CONDUCTORS) | {cut for _, cut, _ in CUTS} | {"via3"}
+        self.layers = {
+            name: l2n.make_layer(cell.index(LAYERS[name]), name) for name in sorted(names)
+        }
+
+        # Split via3 by what lies under it
+        # A via3 over capm contacts the top plate only, because the capm sits between it and the
+        # met3 bottom plate; a via3 beside capm joins met3 to met4.
+        capm = self.layers["capm"]
+        via3 = self.layers.pop("via3")
+        plate_cuts = via3.overlapping(capm)
+        plain_cuts = via3.not_overlapping(capm)
+        l2n.register(plate_cuts, "via3_plate")
+        l2n.register(plain_cuts, "via3_plain")
+
+        # Declare the stack
+        for name in CONDUCTORS:
+            l2n.connect(self.layers[name])
+        for lower, cut, upper in CUTS:
+            l2n.connect(self.layers[cut])
+            l2n.connect(self.layers[lower], self.layers[cut])
+            l2n.connect(self.layers[cut], self.layers[upper])
+        for cuts, lower in ((plate_cuts, "capm"), (plain_cuts, "met3")):
+            l2n.connect(cuts)
+            l2n.connect(self.layers[lower], cuts)
+            l2n.connect(cuts, self.layers["met4"])
+
+        l2n.extract_netlist()
+
+        # Attach each label to the net under it
+        self.labels = {}
+        self.loose = []
+        for conductor, pair in LABELS.items():
+            for text, point in cell.texts(pair):
+                net = self.probe(conductor, point)
+                if net is None:
+                    self.loose.append((text, point))
+                else:
+                    self.labels.setdefault(net, set()).add(text)
+
+    def probe(self, conductor, point):
+        net = self.l2n.probe_net(self.layers[conductor], point)
+        return None if net is None else net.cluster_id
+
+    def named(self, name):
+        return {net for net, texts in self.labels.items() if name in texts}
+
+    def describe(self, net):
+        if net is None:
+            return "absent"
+        texts = self.labels.get(net)
+        if not texts:
+            return "on an unlabelled net"
+        return "on " + ",".join(sorted(texts))
+
+
+# Lattices of MIM units
+
+
+def common_step(along, across, tolerance):
+    """Most common step between neighbours in lines of equal cross coordinate"""
+    order = sorted(range(len(along)), key=lambda i: (across[i], along[i]))
+
+    # Split into lines of equal cross coordinate
+    lines = []
+    for i in order:
+        if lines and across[i] - across[lines[-1][-1]] <= tolerance:
+            lines[-1].append(i)
+        else:
+            lines.append([i])
+
+    # Collect steps between neighbours
+    steps = []
+    for line in lines:
+        values = sorted(along[i] for i in line)
+        steps += [b - a for a, b in zip(values, values[1:]) if b - a > tolerance]
+    if not steps:
+        return None
+
+    # Pick the largest cluster of equal steps
+    steps.sort()
+    clusters = [[steps[0]]]
+    for step in steps[1:]:
+        if step - clusters[-1][0] <= tolerance:
+            clusters[-1].append(step)
+        else:
+            clusters.append([step])
+    best = max(clusters, key=len)
+    return best[len(best) // 2]
+
+
+def link(units, members, pitch_x2, pitch_y2, tolerance):
+    """Group units that are lattice neighbours of each other"""
+    bucket = max(1, tolerance)
+    table = {}
+    for i in members:
+        key = (round(units[i].x2 / bucket), round(units[i].y2 / bucket))
+        table.setdefault(key, []).append(i)
+
+    # Find the unit at an expected centre
+    def find(x2, y2):
+        kx, ky = round(x2 / bucket), round(y2 / bucket)
+        for dx in (-1, 0, 1):
+            for dy in (-1, 0, 1):
+                for j in table.get((kx + dx, ky + dy), ()):
+                    if abs(units[j].x2 - x2) <= tolerance and abs(units[j].y2 - y2) <= tolerance:
+                        return j
+        return None
+
+    # Walk the eight neighbours of each unit
+    offsets = [(a, b) for a in (-1, 0, 1) for b in (-1, 0, 1) if (a, b) != (0, 0)]
+    seen = set()
+    groups = []
+    for start in members:
+        if start in seen:
+            continue
+        seen.add(start)
+        group = [start]
+        queue = deque([start])
+        while queue:
+            i = queue.popleft()
+            for a, b in offsets:
+                j = find(units[i].x2 + a * pitch_x2, units[i].y2 + b * pitch_y2)
+                if j is not None and j not in seen:
+                    seen.add(j)
+                    group.append(j)
+                    queue.append(j)
+        groups.append(group)
+    return groups
+
+
+def find_arrays(units, tolerance):
+    """Split MIM units into arrays on regular lattices and lone units"""
+    tolerance2 = 2 * tolerance
+    remaining = list(range(len(units)))
+    arrays = []
+
+    # Infer a pitch from the units left over until no array is found
+    while len(remaining) >= 4:
+        xs = [units[i].x2 for i in remaining]
+        ys = [units[i].y2 for i in remaining]
+        pitch_x2 = common_step(xs, ys, tolerance2)
+        pitch_y2 = common_step(ys, xs, tolerance2)
+        if pitch_x2 is None or pitch_y2 is None:
+            break
+
+        found = []
+        for group in link(units, remaining, pitch_x2, pitch_y2, tolerance2):
+            origin = min(group, key=lambda i: (units[i].y2, units[i].x2))
+            places = {}
+            for i in group:
+                column = round((units[i].x2 - units[origin].x2) / pitch_x2)
+                row = round((units[i].y2 - units[origin].y2) / pitch_y2)
+                places.setdefault((column, row), i)
+            first_column = min(c for c, _ in places)
+            columns = max(c for c, _ in places) - first_column + 1
+            rows = max(r for _, r in places) + 1
+            if columns < 2 or rows < 2:
+                continue
+            array = Array(
+                pitch_x2=pitch_x2,
+                pitch_y2=pitch_y2,
+                origin_x2=units[origin].x2 + first_column * pitch_x2,
+                origin_y2=units[origin].y2,
+                columns=columns,
+                rows=rows,
+            )
+            array.units = {(c - first_column, r): units[i] for (c, r), i in places.items()}
+            found.append((array, group))
+        if not found:
+            break
+
+        arrays += [array for array, _ in found]
+        taken = {i for _, group in found for i in group}
+        remaining = [i for i in remaining if i not in taken]
+
+    lone = [units[i] for i in remaining]
+    return arrays, lone
+
+
+def mim_units(cell):
+    """Every capm shape of the cell as a unit"""
+    units = []
+    for polygon in cell.region("capm").merged().each():
+        box = polygon.bbox()
+        units.append(
+            Unit(
+                box=box,
+                point=inner_point(polygon),
+                x2=box.left + box.right,
+                y2=box.bottom + box.top,
+            )
+        )
+    units.sort(key=lambda u: (u.y2, u.x2))
+    return units
+
+
+# Dummy ring rule
+
+
+def judge_ring(cell, array, nets, ground):
+    """Failures and counts of one array's dummy ring"""
+    failures = []
+    ring = list(array.ring())
+    for column, row in ring:
+        x, y = array.centre(column, row)
+        place = f"row {row - 1} column {column - 1} {cell.at(x, y)}"
+        unit = array.units.get((column, row))
+        if unit is None:
+            failures.append(f"missing dummy at {place}")
+            continue
+        top = nets.probe("capm", unit.point)
+        bottom = nets.probe("met3", unit.point)
+        problems = []
+        if top not in ground:
+            problems.append(f"top plate {nets.describe(top)}")
+        if bottom not in ground:
+            problems.append(f"bottom plate {nets.describe(bottom)}")
+        if problems:
+            failures.append(f"dummy at {place} has its " + " and ".join(problems))
+
+    # Count inner dummies and note inner units with one plate on VSS
+    inner = 0
+    halves = []
+    for column, row in array.inside():
+        unit = array.units.get((column, row))
+        if unit is None:
+            continue
+        tied = [nets.probe(layer, unit.point) in ground for layer in ("capm", "met3")]
+        if all(tied):
+            inner += 1
+        elif any(tied):
+            x, y = array.centre(column, row)
+            halves.append(f"row {row - 1} column {column - 1} {cell.at(x, y)}")
+    return failures, len(ring), inner, halves
+
+
+def summary(cell, array, ring, inner, halves):
+    """What was found of one array, for the report line"""
+    if array.pitch_x2 == array.pitch_y2:
+        pitch = f"{cell.length(array.pitch_x2 / 2)} um pitch"
+    else:
+        pitch = f"{cell.length(array.pitch_x2 / 2)} by {cell.length(array.pitch_y2 / 2)} um pitch"
+    x, y = array.centre(0, 0)
+    dummies = count(ring, "dummy", "dummies")
+    text = f"{array.rows} by {array.columns} array at {cell.at(x, y)}, {pitch}"
+    text += f", {dummies} on its ring"
+    if inner:
+        text += f", {count(inner, 'inner dummy', 'inner dummies')}"
+    if halves:
+        listed = ", ".join(halves[:LISTED])
+        more = f" and {len(halves) - LISTED} more" if len(halves) > LISTED else ""
+        units = count(len(halves), "inner unit")
+        text += f" (note: {units} with one plate on {GROUND}, at {listed}{more})"
+    return text
+
+
+def check_dummy_ring(cell):
+    """Every MIM array has a complete ring of dummies with both plates on VSS"""
+    units = mim_units(cell)
+    arrays, lone = find_arrays(units, cell.tolerance)
+    loose = ""
+    if lone:
+        places = ", ".join(cell.at(u.x2 / 2, u.y2 / 2) for u in lone[:LISTED])
+        more = f" and {len(lone) - LISTED} more" if len(lone) > LISTED else ""
+        loose = f"; {count(len(lone), 'capm shape')} on no lattice at {places}{more}"
+    if not arrays:
+        return Verdict(cell.name, DUMMY_RULE, True, "no MIM array" + loose)
+
+    # Find the ground net
+    nets = cell.nets()
+    ground = nets.named(GROUND)
+    if not ground:
+        if any(text == GROUND for text, _ in nets.loose):
+            why = f"no {GROUND} label sits on a conductor"
+        else:
+            why = f"the cell has no {GROUND} label"
+        return Verdict(
+            cell.name, DUMMY_RULE, False, f"cannot judge {count(len(arrays), 'MIM array')}, {why}"
+        )
+
+    # Judge every array
+    failures = []
+    parts = []
+    for array in arrays:
+        found, ring, inner, halves = judge_ring(cell, array, nets, ground)
+        text = summary(cell, array, ring, inner, halves)
+        if found:
+            listed = "; ".join(found[:LISTED])
+            more = f"; and {len(found) - LISTED} more" if len(found) > LISTED else ""
+            failures.append(f"{text}: {len(found)} of {ring} ring positions fail: {listed}{more}")
+        parts.append(text)
+    if failures:
+        text = " | ".join(failures)
+        if len(arrays) > 1:
+            text = f"{len(failures)} of {len(arrays)} MIM arrays fail: {text}"
+        return Verdict(cell.name, DUMMY_RULE, False, text + loose)
+    return Verdict(cell.name, DUMMY_RULE, True, "; ".join(parts) + f", all on {GROUND}" + loose)
+
+
+# Guard ring rule
+
+
+def kind_region(cell, kind):
+    """Merged tap of one guard ring kind"""
+    rule = RING_KINDS[kind]
+    region = cell.region("tap") & cell.region(rule["implant"])
+    if rule["well"] is None:
+        for other in RING_KINDS.values():
+            if other["well"] is not None:
+                region = region - cell.region(other["well"])
+    else:
+        region = region & cell.region(rule["well"])
+    return region.merged()
+
+
+def enclosing(region, mark):
+    """The loop of a region whose hole holds the whole mark, innermost first"""
+    target = db.Region(mark)
+    loops = []
+    for polygon in region.each():
+        if polygon.holes() == 0 or not mark.bbox().inside(polygon.bbox()):
+            continue
+        if (target - db.Region(polygon).holes()).is_empty():
+            loops.append(polygon)
+    loops.sort(key=lambda p: p.bbox().area())
+    return loops[0] if loops else None
+
+
+def find_gap(cell, region, mark):
+    """Bridge the smallest gap that would close a loop around the mark"""
+    box = mark.bbox()
+    limit = max(box.width(), box.height()) // 2
+
+    # Grow the bridge from two grid steps and double it up to half the group size
+    bridge = 2 * cell.tolerance
+    while bridge <= limit:
+        closed = region.sized(bridge).sized(-bridge).merged()
+        loop = enclosing(closed, mark)
+        if loop is not None:
+            fill = (db.Region(loop) - region).merged()
+            pieces = sorted(fill.each(), key=lambda p: -p.area())
+            return [p.bbox() for p in pieces]
+        bridge *= 2
+    return None
+
+
+def judge_group(cell, mark, kind, regions):
+    """Failure text of one marked group, or None and the ring found"""
+    group = f"group {GUARD_PREFIX}{kind} at {cell.span(mark.bbox())}"
+    others = [k for k in RING_KINDS if k != kind]
+
+    # Accept a closed loop of the marked kind
+    loop = enclosing(regions[kind], mark)
+    if loop is not None:
+        for metal in ("li1", "met1"):
+            bare = (db.Region(loop) - cell.region(metal)).merged()
+            if not bare.is_empty():
+                spots = ", ".join(cell.span(p.bbox()) for p in list(bare.each())[:LISTED])
+                return f"{group}: its {kind} ring has tap without {metal} at {spots}", None
+        return None, loop
+
+    # Name a closed ring of another kind
+    for other in others:
+        if enclosing(regions[other], mark) is not None:
+            return f"{group} is enclosed by a closed {other} ring, not by a ring of kind {kind}", None
+
+    # Locate a gap in an open ring of the marked kind
+    gap = find_gap(cell, regions[kind], mark)
+    if gap is not None:
+        spots = ", ".join(cell.span(b) for b in gap[:LISTED])
+        return f"{group}: its {kind} ring is open, gap at {spots}", None
+
+    for other in others:
+        if find_gap(cell, regions[other], mark) is not None:
+            return f"{group} has only an open {other} ring, no ring of kind {kind}", None
+
+    return f"{group} has no guard ring around it", None
+
+
+def check_guard_ring(cell):
+    """Every marked device group lies in a closed guard ring of its kind"""
+    pair = LAYERS["mark"]
+    marks = cell.polygons(pair)
+    texts = [(text, point) for text, point in cell.texts(pair) if text.startswith(GUARD_PREFIX)]
+    if not marks and not texts:
+        return Verdict(cell.name, GUARD_RULE, True, "no marked group")
+
+    failures = []
+    rings = []
+    regions = {kind: kind_region(cell, kind) for kind in RING_KINDS}
+
+    # Flag labels that lie in no mark
+    for text, point in texts:
+        if not any(mark.inside(point) for mark in marks):
+            where = cell.at(point.x, point.y)
+            failures.append(f"label {text} at {where} lies in no marked rectangle")
+
+    # Judge each marked group
+    for mark in sorted(marks, key=lambda m: (m.bbox().bottom, m.bbox().left)):
+        where = cell.span(mark.bbox())
+        kinds = sorted({text[len(GUARD_PREFIX):] for text, point in texts if mark.inside(point)})
+        if not kinds:
+            why = f"has no {GUARD_PREFIX} label, so its guard ring cannot be judged"
+            failures.append(f"marked group at {where} {why}")
+            continue
+        if len(kinds) > 1:
+            failures.append(f"marked group at {where} has conflicting labels {', '.join(kinds)}")
+            continue
+        kind = kinds[0]
+        if kind not in RING_KINDS:
+            known = ", ".join(RING_KINDS)
+            failures.append(f"marked group at {where} asks for kind {kind}, not one of {known}")
+            continue
+        failure, loop = judge_group(cell, mark, kind, regions)
+        if failure:
+            failures.append(failure)
+        else:
+            net = cell.nets().describe(cell.nets().probe("tap", inner_point(loop)))
+            rings.append(f"{kind} ring {cell.span(loop.bbox())} {net}")
+
+    if failures:
+        listed = "; ".join(failures[:LISTED])
+        more = f"; and {len(failures) - LISTED} more" if len(failures) > LISTED else ""
+        found = f"{count(len(failures), 'problem')} in {count(len(marks), 'marked group')}"
+        return Verdict(cell.name, GUARD_RULE, False, f"{found}: {listed}{more}")
+    if len(marks) == 1:
+        text = "1 marked group, in a closed ring of its kind: "
+    else:
+        text = f"{len(marks)} marked groups, each in a closed ring of its kind: "
+    return Verdict(cell.name, GUARD_RULE, True, text + "; ".join(rings))
+
+
+# Files and cells
+
+CHECKS = ((DUMMY_RULE, check_dummy_ring), (GUARD_RULE, check_guard_ring))
+
+
+def unjudged(name, why):
+    return [Verdict(name, rule, False, f"cannot judge, {why}") for rule in RULES]
+
+
+def judge_file(path, report=None):
+    """Verdicts of every rule on every top cell of one GDS"""
+    path = Path(path)
+    verdicts = []
+
+    def add(verdict):
+        verdicts.append(verdict)
+        if report is not None:
+            report(verdict.line())
+
+    # Read the layout
+    if not path.is_file():
+        for verdict in unjudged(path.name, f"no GDS file at {path}"):
+            add(verdict)
+        return verdicts
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as error:
+        for verdict in unjudged(path.name, f"{path} is unreadable ({error})"):
+            add(verdict)
+        return verdicts
+    tops = list(layout.top_cells())
+    if not tops:
+        for verdict in unjudged(path.name, f"{path} has no top cell"):
+            add(verdict)
+        return verdicts
+
+    # Judge each top cell
+    # A check that raises is a failure of its rule, so that nothing it could not judge passes.
+    for top in tops:
+        try:
+            cell = FlatCell(layout, top)
+        except Exception as error:
+            for verdict in unjudged(top.name, f"the cell cannot be flattened ({error})"):
+                add(verdict)
+            continue
+        for rule, check in CHECKS:
+            try:
+                verdict = check(cell)
+            except Exception as error:
+                why = f"the check stopped ({type(error).__name__}: {error})"
+                verdict = Verdict(cell.name, rule, False, f"cannot judge, {why}")
+            add(verdict)
+    return verdicts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m vibrix.rules",
+        description="Check the library's own layout rules (dummy ring, guard ring) on built cells.",
+    )
+    parser.add_argument("gds", nargs="+", type=Path, help="GDS files to check")
+    arguments = parser.parse_args(argv)
+
+    # Judge every file, keeping cells of equal name in different files apart
+    cells = {}
+    for path in arguments.gds:
+        for verdict in judge_file(path, report=lambda line: print(line, flush=True)):
+            key = (str(path), verdict.cell)
+            cells[key] = cells.get(key, True) and verdict.passed
+
+    # Sum up per cell, naming the file where two files hold cells of one name
+    names = [cell for _, cell in cells]
+    failed = [
+        cell if names.count(cell) == 1 else f"{cell} in {path}"
+        for (path, cell), passed in cells.items()
+        if not passed
+    ]
+    if failed:
+        print(f"rules: FAIL ({len(failed)} of {len(cells)} cells: {', '.join(failed)})", flush=True)
+        return 1
+    print(f"rules: {count(len(cells), 'cell')}, all rules hold", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
