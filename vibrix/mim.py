@@ -20,8 +20,8 @@ TRACK_WIDTH = 0.3
 STUB_HALF = 0.185
 
 # Vertical met2 buses beside the dummy ring
-BUS_WIDTH = 0.4
-BUS_PITCH = 0.8
+BUS_WIDTH = 0.3
+BUS_PITCH = 0.6
 BUS_CLEARANCE = 0.46
 
 # Top-plate spines and jogs on met4
@@ -200,8 +200,8 @@ def mim_array(spec, name="mim_array"):
             drawing.ports.setdefault("VSS", []).extend([("met1", outer_left, y), ("met1", outer_right, y)])
             continue
         x_low, x_high = bus[net]
-        drawing.rect("met1", min(x_low, min(xs) - 0.2), y - TRACK_WIDTH / 2,
-                     max(x_high, max(xs) + 0.2), y + TRACK_WIDTH / 2)
+        drawing.rect("met1", min(x_low - 0.05, min(xs) - 0.2), y - TRACK_WIDTH / 2,
+                     max(x_high + 0.05, max(xs) + 0.2), y + TRACK_WIDTH / 2)
         middle = (x_low + x_high) / 2
         drawing.rect("via1", middle - 0.075, y - 0.075, middle + 0.075, y + 0.075)
         spans.setdefault(net, []).append(y)

@@ -25,7 +25,7 @@ DEFAULT = {
         "redundant": "B3r",
         "rows": 24,
         "columns": 24,
-        "pitch_um": 5.0,
+        "pitch_um": 4.85,
         "dummy_rings": 1,
     },
     "references": {
