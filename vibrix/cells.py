@@ -43,7 +43,7 @@ def guarded_array(spec, name):
     guard_ring("sub", inner, width=width, drawing=top)
 
     # Run every ground track out to the ring
-    for layer, x, y in array.ports["VSS"]:
+    for layer, x, y in array.ports.get("VSS", []):
         half = 0.15
         if x < (x0 + x1) / 2:
             top.rect(layer, inner[0] - width / 2, y - half, x, y + half)

@@ -219,8 +219,8 @@ def mim_array(spec, name="mim_array"):
         drawing.port(side, "met4", centre, (low + high) / 2)
 
     # Label ground and mark the group for its guard ring
-    _, x, y = drawing.ports["VSS"][0]
-    drawing.label("met1", "VSS", x + 0.2, y)
+    for _, x, y in drawing.ports.get("VSS", [])[:1]:
+        drawing.label("met1", "VSS", x + 0.2, y)
     box = drawing.close()
     drawing.mark("sub", box)
     return drawing, placement.centroids(), placement
