@@ -188,8 +188,11 @@ def mim_array(spec, name="mim_array"):
     for k, net in enumerate(right_nets):
         x0 = right_edge + k * BUS_PITCH
         bus[net] = (x0, x0 + BUS_WIDTH)
-    outer_left = min([left_edge] + [b[0] for b in bus.values()]) - 0.3
-    outer_right = max([right_edge] + [b[1] for b in bus.values()]) + 0.3
+
+    # Join the ground tracks on one more bus at each side
+    ground = [(left_edge - len(left_nets) * BUS_PITCH - BUS_WIDTH, left_edge - len(left_nets) * BUS_PITCH),
+              (right_edge + len(right_nets) * BUS_PITCH, right_edge + len(right_nets) * BUS_PITCH + BUS_WIDTH)]
+    outer_left, outer_right = ground[0][0] - 0.3, ground[1][1] + 0.3
 
     # Draw the met1 tracks and join each to its bus
     spans = {}
@@ -198,17 +201,21 @@ def mim_array(spec, name="mim_array"):
         if net == DUMMY:
             drawing.rect("met1", outer_left, y - TRACK_WIDTH / 2, outer_right, y + TRACK_WIDTH / 2)
             drawing.ports.setdefault("VSS", []).extend([("met1", outer_left, y), ("met1", outer_right, y)])
-            continue
-        x_low, x_high = bus[net]
-        drawing.rect("met1", min(x_low - 0.05, min(xs) - 0.2), y - TRACK_WIDTH / 2,
-                     max(x_high + 0.05, max(xs) + 0.2), y + TRACK_WIDTH / 2)
-        middle = (x_low + x_high) / 2
-        drawing.rect("via1", middle - 0.075, y - 0.075, middle + 0.075, y + 0.075)
+            places = ground
+        else:
+            x_low, x_high = bus[net]
+            drawing.rect("met1", min(x_low - 0.05, min(xs) - 0.2), y - TRACK_WIDTH / 2,
+                         max(x_high + 0.05, max(xs) + 0.2), y + TRACK_WIDTH / 2)
+            places = [bus[net]]
+        for x_low, x_high in places:
+            middle = (x_low + x_high) / 2
+            drawing.rect("via1", middle - 0.075, y - 0.075, middle + 0.075, y + 0.075)
         spans.setdefault(net, []).append(y)
     for net, ys in spans.items():
-        x_low, x_high = bus[net]
-        drawing.rect("met2", x_low, min(ys) - 0.2, x_high, max(ys) + 0.2)
-        drawing.port(net, "met2", (x_low + x_high) / 2, (min(ys) + max(ys)) / 2)
+        for x_low, x_high in ground if net == DUMMY else [bus[net]]:
+            drawing.rect("met2", x_low, min(ys) - 0.2, x_high, max(ys) + 0.2)
+            if net != DUMMY:
+                drawing.port(net, "met2", (x_low + x_high) / 2, (min(ys) + max(ys)) / 2)
 
     # Draw the top-plate strips and spines
     gap = pitch - unit
