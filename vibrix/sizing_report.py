@@ -1,0 +1,360 @@
+"""Sizing report of the capacitor DAC"""
+
+import sys
+from pathlib import Path
+
+from vibrix import sizing
+from vibrix import spec as specs
+
+COMMAND = "python -m vibrix.sizing_report"
+REPORT = Path(__file__).resolve().parent.parent / "doc" / "sizing_report.rst"
+
+
+def progress(message):
+    print(f"sizing: {message}", file=sys.stderr, flush=True)
+
+
+def compute(spec, runs=sizing.RUNS, seed=sizing.SEED):
+    """Return every figure of the report by name, and the tables behind them"""
+    fraction = spec["parasitic"]["top_plate_max"]
+    dac = sizing.Dac(spec)
+    capacitances, parasitic = dac.capacitances(fraction)
+    limits = sizing.limits()
+
+    progress("counting units with and without the reused groups")
+    gain = sizing.unit_gain(spec)
+
+    progress("coupling of every reference at every slot end of every code path")
+    ripple = sizing.ripple_ratio(spec)
+    budget = sizing.vr_p_budget(spec)
+
+    progress("range of the steps against the input")
+    span = sizing.range_figures(spec)
+
+    progress("DS steps of the plan's sequence and of the corrected one")
+    plan_steps = sizing.ds_steps(spec, "plan")
+    steps = sizing.ds_steps(spec, "corrected")
+
+    progress(f"Monte Carlo of {runs} arrays, seed {seed}")
+    carlo = sizing.monte_carlo(spec, runs, seed)
+    plan_dnl, plan_inl = sizing.linearity(sizing.Dac(spec, "plan").code_widths(capacitances, parasitic))
+
+    figures = {
+        "unit_cap_ff": sizing.unit_capacitance(spec) * 1e15,
+        "unit_mismatch_pct": sizing.unit_mismatch(spec) * 100,
+        "cu_ff": spec.per_cu * sizing.unit_capacitance(spec) * 1e15,
+        "side_pf": (capacitances[dac.side == 0].sum() + parasitic[0]) * 1e12,
+        "lsb_mv": dac.lsb(fraction) * 1e3,
+        "units_with_reuse": gain["units_with_reuse"],
+        "units_without_reuse": gain["units_without_reuse"],
+        "unit_cap_gain": gain["gain"],
+        "least_group_ratio": gain["least_group_ratio"],
+        "vr_p_coupling_msb_bca": ripple["msb_bca"],
+        "vr_p_coupling_msb_conventional": ripple["msb_conventional"],
+        "vr_p_coupling_msb_doubled": ripple["msb_doubled"],
+        "ripple_ratio": ripple["msb_ratio"],
+        "ripple_ratio_least": ripple["ratio_least"],
+        "ripple_ratio_most": ripple["ratio_most"],
+        "ripple_ratio_doubled_step": ripple["msb_ratio_doubled"],
+        "vr_cm_coupling_bca": ripple["vr_cm_bca"],
+        "vr_cm_coupling_conventional": ripple["vr_cm_conventional"],
+        "vr_cm_coupling_ds": ripple["vr_cm_ds"],
+        "vr_p_coupling_max": budget["coupling"],
+        "vr_p_coupling_first_slot": budget["first_slot"],
+        "vr_p_error_budget_mv": budget["error_v"] * 1e3,
+        "dac_steps_lsb": span["steps_lsb"],
+        "half_range_lsb": span["half_range_lsb"],
+        "range_margin_of_half_range_pct": span["margin_of_half_range"] * 100,
+        "range_margin_of_full_scale_pct": span["margin_of_full_scale"] * 100,
+        "largest_parasitic_pct": span["largest_parasitic"] * 100,
+        "dnl_bound_lsb": carlo["dnl_bound"],
+        "inl_bound_lsb": carlo["inl_bound"],
+        "dnl_mean_lsb": float(carlo["dnl"].mean()),
+        "dnl_sigma_lsb": float(carlo["dnl"].std(ddof=1)),
+        "inl_mean_lsb": float(carlo["inl"].mean()),
+        "inl_sigma_lsb": float(carlo["inl"].std(ddof=1)),
+        "dnl_plan_sequence_lsb": float(plan_dnl[0]),
+        "inl_plan_sequence_lsb": float(plan_inl[0]),
+        "kt_c_noise_uv": sizing.kt_c_noise(spec) * 1e6,
+        "kt_c_noise_no_parasitic_uv": sizing.kt_c_noise(spec, parasitic_fraction=0.0) * 1e6,
+    }
+    for group, size in plan_steps["steps"]:
+        figures[f"ds_step_plan_{group.lower()}_lsb"] = size
+    for group, size in steps["steps"]:
+        figures[f"ds_step_{group.lower()}_lsb"] = size
+    for (segment, group), rise in plan_steps["rises"].items():
+        figures[f"ds_rise_plan_{segment.lower()}_{group.lower()}"] = rise
+
+    return {
+        "spec": spec,
+        "dac": dac,
+        "figures": figures,
+        "limits": limits,
+        "budget": budget,
+        "plan_steps": plan_steps,
+        "runs": runs,
+        "seed": seed,
+        "fraction": fraction,
+    }
+
+
+def failures(results):
+    """Return the binding rows that the Monte Carlo fails"""
+    figures, limits = results["figures"], results["limits"]
+    return [name for name, figure in (("dnl", "dnl_bound_lsb"), ("inl", "inl_bound_lsb"))
+            if not sizing.passes(figures[figure], limits[name])]
+
+
+def table(header, rows):
+    """Return a simple reStructuredText table"""
+    cells = [list(header)] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[k]) for row in cells) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(cells[0], widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells[1:]]
+    return "\n".join(lines + [rule])
+
+
+def verdict(holds):
+    return "yes" if holds else "no"
+
+
+def near(value, claim):
+    """Return whether a figure lies within 2% of an approximate claim of the plan"""
+    return abs(value - claim) <= 0.02 * abs(claim)
+
+
+def render(results):
+    """Return the report text"""
+    spec, dac, f = results["spec"], results["dac"], results["figures"]
+    limits, budget, plan_steps = results["limits"], results["budget"], results["plan_steps"]
+    fraction = results["fraction"]
+    weights = dac.code_weights()
+    vr_p = spec["references"]["vr_p"]
+    groups = {step.group for step in dac.steps if step.kind == "double"}
+    first_double = next(step.group for step in dac.steps if step.kind == "double")
+    plan_rises = plan_steps["rises"]
+    moved = max(plan_rises, key=plan_rises.get)
+    partner = min(plan_rises, key=plan_rises.get)
+    paths = " and ".join(f"``{path}``" for path in budget["paths"])
+    kinds = {"average": "BCA", "redundant": "VR_CM-based", "double": "DS"}
+    failed = failures(results)
+
+    text = []
+    text.append("Sizing report of the capacitor DAC\n==================================\n")
+    text.append(
+        f"This report is generated by ``{COMMAND}`` from the default front-end spec. Every figure in it "
+        "comes from that one run. Do not edit the file. Run the command again after you change the spec or "
+        "the sizing code instead. The command also prints every figure as a ``name = number`` line and exits "
+        "non-zero when the DNL or the INL row fails.\n")
+
+    text.append("The design\n----------\n")
+    text.append(
+        "The DAC has four segments with equal weights. PL and PR sit on the top plate TP and NL and NR on TN. "
+        "A logical unit Cu is a parallel pair of drawn cap_mim_m3_1 units, and the top-plate parasitic Cp "
+        "is taken at the largest value that the spec allows.\n")
+    text.append(table(("Quantity", "Value"), [
+        ("Drawn unit", f"{spec.unit_um:g} um by {spec.unit_um:g} um, {f['unit_cap_ff']:.2f} fF"),
+        ("Mismatch of one drawn unit, sigma", f"{f['unit_mismatch_pct']:.3f}%"),
+        ("Cu", f"{spec.per_cu} drawn units, {f['cu_ff']:.2f} fF"),
+        ("One side, Ct", f"{dac.side_units()} Cu plus Cp, {f['side_pf']:.3f} pF"),
+        ("Top-plate parasitic Cp", f"{fraction:.0%} of the array of one side"),
+        ("VR_P, VR_CM, VR_AD", ", ".join(f"{dac.references[name]:g} V" for name in ("VR_P", "VR_CM", "VR_AD"))),
+        ("LSB, (VR_AD - VR_CM) Cu / Ct", f"{f['lsb_mv']:.4f} mV, VR_P / {vr_p / f['lsb_mv'] * 1e3:.1f}"),
+    ]) + "\n")
+
+    text.append("Switching sequence\n------------------\n")
+    text.append(
+        "During sampling the bottom plates sit at their reset levels. PL and NR are on VR_P and PR and NL on "
+        f"VSS, and {dac.redundant} is on VR_CM in all four segments. Each step below follows one comparison, "
+        "and decision + means TP > TN.\n")
+    rows = []
+    for order, (step, size) in enumerate(zip(dac.steps, weights), start=1):
+        if step.kind == "average":
+            action = "averages PL and NL (+) or PR and NR (-), then ties both to VR_CM"
+        elif step.kind == "redundant":
+            action = "moves PL and PR to VSS and NL and NR to VR_P (+), or the reverse (-)"
+        else:
+            action = "opens the averaging switch and the chosen tie, then ties NL or NR (+), PL or PR (-) to VR_AD"
+        rows.append((order, step.group, step.weight, kinds[step.kind], size, action))
+    text.append(table(("Slot", "Group", "Cu", "Step", "LSB", "Action"), rows) + "\n")
+    text.append(
+        "The BCA averaging switch and the VR_CM ties stay closed until reset, except in a DS step. There the "
+        "sizing code opens the bit's averaging switch and the chosen group's VR_CM tie first and closes the "
+        "VR_AD switch after, while the opposite group stays on VR_CM. The section on DS steps shows why.\n")
+    text.append(
+        "The output code is the signed sum of the ten steps in LSB, less one when the eleventh comparison, "
+        "after the last step, finds TP < TN. The signed sum alone is always odd, so this last comparison "
+        f"halves the code width to one LSB. The codes run from {min(dac.leaf_codes())} to "
+        f"{max(dac.leaf_codes())}, and the code of an ideal array is the input in LSB rounded down.\n")
+
+    text.append("How the bookkeeping works\n-------------------------\n")
+    text.append(
+        "Each plate is a capacitor between its bottom-plate node and TP or TN, and Cp ties each top plate to "
+        "ground. When the switches change, every floating node keeps its charge. The floating nodes are the "
+        "two top plates and any bottom plates that only averaging switches join. A driven plate takes the DC level of its "
+        "resistive divider, with each switch's on-resistance in proportion to its L / W in the spec. Every "
+        "figure below is the DC end state of a phase, so it holds when each slot settles fully. Where it "
+        "matters, the code enumerates every decision path.\n")
+
+    text.append("Results against the plan\n------------------------\n")
+    text.append(
+        "The table compares each claim of the plan, section Capacitor DAC and section Sizing code, with the "
+        "bookkeeping. A claim that does not hold keeps its row open with the figure given here.\n")
+    text.append(table(("Claim", "Plan", "Bookkeeping", "Holds"), [
+        ("Unit capacitor gain of DS-SS (unit_cap_8x)", "8 times", f"{f['unit_cap_gain']:.3f} times",
+         verdict(f["unit_cap_gain"] >= 8)),
+        ("VR_P coupling, BCA-SS over conventional (ripple_halved)", "one half", f"{f['ripple_ratio']:.3f}",
+         verdict(abs(f["ripple_ratio"] - 0.5) < 1e-6)),
+        ("Largest VR_P coupling to TP - TN", "up to 0.45", f"{f['vr_p_coupling_max']:.4f}",
+         verdict(f["vr_p_coupling_max"] <= 0.45)),
+        ("VR_P error at a slot end", "0.5 mV", f"{f['vr_p_error_budget_mv']:.4f} mV",
+         verdict(f["vr_p_error_budget_mv"] >= 0.5)),
+        ("Sum of the ten steps", "639 LSB", f"{f['dac_steps_lsb']:.2f} LSB", verdict(abs(f["dac_steps_lsb"] - 639) < 1e-6)),
+        ("Largest covered Cp", "12.5%", f"{f['largest_parasitic_pct']:.3f}%",
+         verdict(f["largest_parasitic_pct"] >= 12.5 - 1e-6)),
+        (f"Range margin at Cp = {fraction:.0%}", "2%", f"{f['range_margin_of_half_range_pct']:.2f}% of VR_P / 2",
+         verdict(f["range_margin_of_half_range_pct"] >= 2)),
+        (f"DS step of {first_double}, plan's sequence", f"{weights[-len(groups)]} LSB",
+         f"{f[f'ds_step_plan_{first_double.lower()}_lsb']:.3f} LSB",
+         verdict(abs(f[f"ds_step_plan_{first_double.lower()}_lsb"] - weights[-len(groups)]) < 1e-6)),
+        ("DNL, mean + 3 sigma of max abs", "0.2 LSB, limit 0.5", f"{f['dnl_bound_lsb']:.3f} LSB",
+         verdict(f["dnl_bound_lsb"] < limits["dnl"])),
+        ("INL, mean + 3 sigma of max abs", "0.2 LSB, limit 1.0", f"{f['inl_bound_lsb']:.3f} LSB",
+         verdict(f["inl_bound_lsb"] < limits["inl"])),
+        ("kT/C noise at 125 C", "42 uV", f"{f['kt_c_noise_uv']:.1f} uV", verdict(near(f["kt_c_noise_uv"], 42))),
+        ("LSB", "about VR_P / 1170", f"VR_P / {vr_p / f['lsb_mv'] * 1e3:.1f}",
+         verdict(near(vr_p / f["lsb_mv"] * 1e3, 1170))),
+    ]) + "\n")
+
+    text.append("Unit capacitor\n--------------\n")
+    text.append(
+        "With DS-SS the 4C, 2C and 1C groups take a second step against VR_AD, which is worth one LSB per Cu. "
+        "Without it each of the three smallest steps needs a BCA group of its own, which is worth eight LSB "
+        "per Cu, so the smallest group shrinks by the factor below at equal LSB. At equal total capacitance "
+        "the unit without DS-SS is smaller still, because the three extra groups add to the count.\n")
+    text.append(table(("Figure", "Value"), [
+        ("Units per segment with the reused groups", f["units_with_reuse"]),
+        ("Units per segment without them", f["units_without_reuse"]),
+        ("Smallest group, with over without, at equal LSB", f"{f['least_group_ratio']:g}"),
+    ]) + "\n")
+
+    text.append("Reference coupling\n------------------\n")
+    text.append(
+        "The coupling of a reference is d(TP - TN) / dV with the switch states at the end of a slot. It is "
+        "the share of a reference error that reaches the comparator. The conventional run moves one group "
+        "per step between VR_P and VSS, so its steps equal those of BCA-SS. The doubled run moves PL and NL "
+        "of the MSB at once, as the conventional strategy of the reference paper, Section III.A, does, which "
+        "makes its step twice as large.\n")
+    text.append(table(("Figure", "Value"), [
+        ("VR_P coupling after the MSB step, BCA-SS", f"{f['vr_p_coupling_msb_bca']:.4f}"),
+        ("VR_P coupling after the MSB step, conventional", f"{f['vr_p_coupling_msb_conventional']:.4f}"),
+        ("VR_P coupling after the MSB step, doubled", f"{f['vr_p_coupling_msb_doubled']:.4f}"),
+        ("BCA-SS over conventional, every slot and path", f"{f['ripple_ratio_least']:.3f} to {f['ripple_ratio_most']:.3f}"),
+        ("BCA-SS over doubled, after the MSB step", f"{f['ripple_ratio_doubled_step']:.3f}"),
+        ("VR_CM coupling, BCA and B3r slots, BCA-SS", f"{f['vr_cm_coupling_bca']:.4f}"),
+        ("VR_CM coupling, BCA and B3r slots, conventional", f"{f['vr_cm_coupling_conventional']:.4f}"),
+        ("VR_CM coupling, DS slots", f"{f['vr_cm_coupling_ds']:.4f}"),
+    ]) + "\n")
+    text.append(
+        "The VR_CM coupling of BCA-SS cancels, as the reference paper argues, because the averaged plates sit "
+        "on VR_CM on both sides. The VR_P coupling does not halve against steps of equal size, since both "
+        "runs leave the same plates on VR_P. The half appears only against the doubled step. A DS step leaves "
+        "the chosen group on VR_AD and the opposite one on VR_CM, so VR_CM couples in the last slots.\n")
+
+    text.append("VR_P budget of the buffer\n-------------------------\n")
+    text.append(
+        "The VR_P coupling is largest when the decisions agree, near full scale. Then one side has no plate "
+        f"left on VR_P and the other side holds its reset groups and both {dac.redundant} groups. The "
+        f"largest coupling is first reached at the end of slot {budget['first_slot']}, on the paths {paths}, "
+        "and it lasts to the last slot. Your buffer must bring VR_P back within the error below at the end "
+        f"of every slot, so that the settling row of {limits['settling']:g} LSB holds with the reference "
+        "alone. The error is the same for every Cp, because the LSB scales with Ct as the coupling does.\n")
+    text.append(table(("Figure", "Value"), [
+        ("VR_P error at a slot end for the settling row", f"{f['vr_p_error_budget_mv']:.4f} mV"),
+        ("Slot end where the largest coupling first appears", budget["first_slot"]),
+    ]) + "\n")
+
+    text.append("DAC range\n---------\n")
+    text.append(
+        "The input reaches the top plates whole, while every step is scaled down by Cp. The steps cover the "
+        "input when their sum reaches VR_P / 2 at the comparator on the paths of all + and all - decisions. "
+        "The plan's 2% margin matches the excess as a share of the full scale, and the table gives that "
+        "share too.\n")
+    text.append(table(("Figure", "Value"), [
+        (f"Half input range at Cp = {fraction:.0%}", f"{f['half_range_lsb']:.2f} LSB"),
+        ("Margin, share of the full scale", f"{f['range_margin_of_full_scale_pct']:.2f}%"),
+    ]) + "\n")
+
+    text.append("DS steps\n--------\n")
+    text.append(
+        "In the plan's sequence the averaging switch of a bit stays closed in its DS step. The chosen plate "
+        "then goes to VR_AD through its own switch while the averaging switch still joins it to the opposite "
+        "plate, which stays on VR_CM. The three switches form a divider, so both plates move in the same "
+        "direction and most of the step cancels. The corrected sequence opens the averaging switch and the "
+        "chosen tie first.\n")
+    rows = []
+    for group in sorted(groups, key=lambda name: -dac.weights[name]):
+        rows.append((group, f"{f[f'ds_step_plan_{group.lower()}_lsb']:.4f}", f"{f[f'ds_step_{group.lower()}_lsb']:.4f}"))
+    text.append(table(("Group", "Plan's sequence, LSB", "Corrected, LSB"), rows) + "\n")
+    text.append(
+        f"In the plan's step of {first_double}, {moved[0]}_{moved[1]} rises by "
+        f"{plan_rises[moved]:.4f} and {partner[0]}_{partner[1]} by {plan_rises[partner]:.4f} of "
+        "VR_AD - VR_CM. With the plan's sequence an ideal array has the largest |DNL| and |INL| below, "
+        "so the sizing code uses the corrected sequence throughout.\n")
+    text.append(table(("Figure", "Value"), [
+        ("Largest abs DNL, ideal array, plan's sequence", f"{f['dnl_plan_sequence_lsb']:.3f} LSB"),
+        ("Largest abs INL, ideal array, plan's sequence", f"{f['inl_plan_sequence_lsb']:.3f} LSB"),
+    ]) + "\n")
+
+    text.append("Linearity\n---------\n")
+    text.append(
+        f"The Monte Carlo draws {results['runs']} arrays with numpy's default generator and seed "
+        f"{results['seed']}. Each drawn unit has its own draw with the kit's mismatch law, as Magic extracts "
+        "one instance per unit. Each array converts through the corrected sequence with an ideal comparator, "
+        "and the code widths come from the exact decision boundaries. DNL is taken against the mean width of "
+        "the inner codes, which is one array LSB of that array, and a missing code counts as -1. INL is the "
+        "running sum of DNL. The bound is the mean plus three sample sigma of the largest |DNL| or |INL| "
+        "over all inner codes.\n")
+    text.append(table(("Figure", "Mean, LSB", "Sigma, LSB", "Limit, LSB", "Passes"), [
+        ("Largest abs DNL", f"{f['dnl_mean_lsb']:.4f}", f"{f['dnl_sigma_lsb']:.4f}", f"{limits['dnl']:g}",
+         verdict("dnl" not in failed)),
+        ("Largest abs INL", f"{f['inl_mean_lsb']:.4f}", f"{f['inl_sigma_lsb']:.4f}", f"{limits['inl']:g}",
+         verdict("inl" not in failed)),
+    ]) + "\n")
+    text.append(
+        "The Monte Carlo holds unit mismatch alone. The routing coupling to the top plates and the kit's "
+        "process spread are left to the linearity bench on the extracted array.\n")
+
+    text.append("Noise\n-----\n")
+    text.append(
+        "Each side samples kT/C on its own, so the differential noise is sqrt(2 kT / C) with C the whole "
+        "capacitance of one side. A smaller Cp gives less capacitance and more noise, and the table gives "
+        "that case at 125 C too.\n")
+    text.append(table(("Figure", "Value"), [
+        ("kT/C noise at 125 C, no top-plate parasitic", f"{f['kt_c_noise_no_parasitic_uv']:.1f} uV"),
+    ]) + "\n")
+
+    text.append("Limits of this report\n---------------------\n")
+    text.append(
+        "The figures are DC end states and hold only when every slot settles. Switch sizes, the charge into "
+        "each reference, the decoupling and the supply current are not part of this report yet.\n")
+    return "\n".join(text)
+
+
+def main(report=REPORT, runs=sizing.RUNS):
+    results = compute(specs.default, runs)
+    report = Path(report)
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(render(results))
+    progress(f"wrote {report}")
+    for name, value in results["figures"].items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    failed = failures(results)
+    for name in failed:
+        progress(f"row {name} fails")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
