@@ -22,7 +22,7 @@ $(VENV)/.installed: pyproject.toml
 
 # Size the array before anything is drawn
 sizing: install
-	$(PYTHON) -m vibrix.sizing_report $(SPEC_FLAG) --out build/sizing
+	$(PYTHON) -m vibrix.sizing_report $(SPEC_FLAG) --out build/sizing/sizing_report.rst
 
 gds: install sizing
 	$(PYTHON) -m vibrix.cells $(SPEC_FLAG) --out build/gds

@@ -1,5 +1,6 @@
 """Sizing report of the capacitor DAC"""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -342,11 +343,24 @@ def render(results):
     return "\n".join(text)
 
 
-def main(report=REPORT, runs=sizing.RUNS):
-    results = compute(specs.default, runs)
-    report = Path(report)
+def main(argv=None, runs=sizing.RUNS):
+    parser = argparse.ArgumentParser(description="Size the DAC and write the sizing report")
+    parser.add_argument("--spec", help="TOML file of changes to the default spec")
+    parser.add_argument("--out", default=str(REPORT), help="path of the report")
+    args = parser.parse_args(argv)
+    try:
+        spec = specs.load(args.spec) if args.spec else specs.default
+    except specs.SpecError as error:
+        progress(str(error))
+        return 2
+
+    results = compute(spec, runs)
+    text = render(results)
+    if args.spec:
+        text = text.replace("from the default front-end spec", f"from the spec changed by {args.spec}")
+    report = Path(args.out)
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(render(results))
+    report.write_text(text)
     progress(f"wrote {report}")
     for name, value in results["figures"].items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
