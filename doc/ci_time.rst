@@ -1,0 +1,40 @@
+CI time
+=======
+
+CI must end within 60 minutes on a 2-core machine. This page gives the measured time of each step of ``.ci/run``, so that you can see how much of the budget the later benches may take.
+
+Steps of .ci/run
+----------------
+
+The figures come from two runs of ``bash .ci/run`` on a clean clone of this release. The first ran on all 8 cores of this machine. The second ran under ``taskset -c 0,1`` on 2 cores, with an empty HOME and the locked files beside the clone. Install, build and the test step come from the lines that ``.ci/run`` prints. The unit tests come from pytest, and DRC, LVS, extraction and faults from the lines of ``signoff run``. The test step holds the unit tests, ``make check-rules`` and the whole sign-off run.
+
+=======================  ==========  ==========
+Step                     8 cores, s  2 cores, s
+=======================  ==========  ==========
+Install (venv and pip)   12          15
+Build (sizing, GDS,      2           3
+schematics)
+Unit tests               9.3         9.7
+DRC                      6           8
+LVS                      1           2
+Extraction               1           2
+Faults                   9           11
+Whole test step          27          32
+Whole run                42          50
+=======================  ==========  ==========
+
+Transient of the extracted array
+--------------------------------
+
+The later benches simulate the extracted array, so one 50 ns cycle of it calibrates their budget. The scratch bench ``benches/scratch/cdac_array_50ns.sp`` runs outside sign-off. It takes the netlist that ``signoff extract signoff/frontend.toml cdac_array`` writes, with its 676 MIM units and 293 wiring capacitors. It drives every bottom plate from an ideal source through the plan's steps for a path on which every decision finds TP > TN, and it samples the top plates through ideal switches. You run it from the project's root with ``ngspice -b benches/scratch/cdac_array_50ns.sp``.
+
+=====================================  ==================
+Run on one core (``taskset -c 2``)     Wall time, s
+=====================================  ==================
+One 50 ns cycle, 5082 time points      7.0 and 7.7
+Same deck with a 2 ps transient        7.9
+=====================================  ==================
+
+Loading the kit's models and the netlist takes most of the time, and the transient of the array alone takes about 2 s or less. Two runs on all 8 cores took 7.3 and 8.8 s. The stand-in netlist of the plan took 1.4 s per cycle with the drivers static. The array with ideal drivers costs about as much, so the plan's CI estimate stands until the drivers are drawn.
+
+The run samples 0.100 V and ends at -0.1986 V, a swing of 0.2986 V over the 639 LSB of steps. A hand calculation gives 0.2993 V with each unit at 39.69 fF plus the 5.1% that the extraction adds between its bottom plate and its own top plate, and 199 fF of parasitic on each side from 49 fF to VSS and twice the 75 fF between TP and TN. The two agree within 0.3%.

@@ -1,0 +1,114 @@
+Design review
+=============
+
+This page keeps the review of the front-end plan as a table. Each row gives the case that failed, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the bench or cell that will cover it, and that part stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+The first twelve rows restate the findings of the design review of the front-end plan, in its order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Holding switches weaker than the averaging switch let the kicks of later steps leave 6 to 17 LSB at the slot ends.
+     - serious
+     - Every holding switch has at most the on-resistance of its group's averaging switch at ss_hot and every crossing, and the averaging and tie switches stay closed until reset.
+     - The settling bench at three corners and the sizing code's switch table, neither built yet (``frontend:spec:settling``).
+   * - 2
+     - Charge averaging returns charge into VR_P, which a source follower cannot sink.
+     - serious
+     - A flipped voltage follower with decoupling sized from the charge of every step of every code path.
+     - The settling and ripple benches, not built yet. The sizing code computes the VR_P coupling of every slot end of every code path (``test_vr_p_coupling_after_msb_by_hand``, ``test_worst_vr_p_coupling_when_decisions_agree``).
+   * - 3
+     - The top-plate parasitic left the full scale uncovered, and the LSB was not the real step.
+     - serious
+     - B3r takes a VR_CM-based step worth 16 Cu, Cp stays below 8%, and the LSB is the real step at the comparator. The sizing report gives 639 LSB of steps, a margin of 4.2% of VR_P / 2 at Cp = 8%, and coverage up to Cp = 12.5%.
+     - ``test_range_by_hand``, ``test_parasitic_just_past_largest_is_not_covered``; later the linearity bench.
+   * - 4
+     - VR_P near 1 V has no headroom and no switch drive at ss, 1.62 V, -40 C.
+     - serious
+     - VR_P is 0.55 V and every bottom-plate switch is an nfet.
+     - The sizing code's switch table and the crossing runs, neither done yet (``vibrix:crossing:*``).
+   * - 5
+     - CI could not finish in 60 minutes as planned.
+     - serious
+     - Every cell is extracted with "c", the SFDR run keeps the drivers static, and the CI table holds measured times.
+     - The CI time table and the 50 ns scratch transient of the extracted array (CI times page).
+   * - 6
+     - The reset criterion asked for VR_P within 0.4 mV at the sampling edge, which no decoupling met.
+     - moderate
+     - Only the code-dependent part of VR_P at the sampling edge is held, to 0.2 mV.
+     - The settling bench over two conversions, not built yet.
+   * - 7
+     - A bootstrap capacitor cut to a quarter may leave SFDR above 66 dB.
+     - moderate
+     - The quarter case is simulated on the first schematic of the switch. A miss stays listed with its figure, and the switch is not weakened.
+     - The sfdr bench under the fault, not built yet (``vibrix:fault:bootstrap_cap_quarter``).
+   * - 8
+     - Capacitances parsed from netlist text are equal in every sample, and ``m=`` gives copies one mismatch draw.
+     - moderate
+     - The schematic repeats one instance per drawn unit, Magic extracts one per drawn unit, and every group's bottom-plate net is labelled in the top cell.
+     - ``test_one_instance_per_drawn_unit_on_the_full_array``; LVS of ``cdac_array`` (676 devices); later the linearity bench at 40 samples.
+   * - 9
+     - The ripple comparison used a conventional step twice the size of the BCA step.
+     - moderate
+     - The comparison uses conventional steps of equal size. Under the charge bookkeeping the VR_P coupling is then the same in both schemes, a ratio of 1.00, and one half appears only against the doubled step. The claim stays open with that figure.
+     - ``test_ripple_ratio_by_hand``; the ripple bench, not built yet (``vibrix:claim:ripple_halved``).
+   * - 10
+     - An off-centroid MSB unit shows in DNL only through its shrink.
+     - moderate
+     - The fault shrinks the moved unit to half its area, and the centroid test catches the move.
+     - ``test_every_centroid_is_the_array_centre``, ``test_one_moved_unit_fails_the_check``; the fault waits for the linearity bench (``vibrix:fault:msb_off_centroid``).
+   * - 11
+     - Rule capm.11 leaves no room for met3 wiring between units.
+     - minor
+     - Bottom plates are wired on met2 and met1 under the rows, and met3 leaves each unit only as its own via2 tab.
+     - ``signoff run`` drc on ``cdac_array`` and ``mim_array_small``.
+   * - 12
+     - Bottom-plate wiring couples to both top plates, which a bench that measures only its own top plate misses.
+     - moderate
+     - The tracks run under the bottom plates of their own row, shielded by met3. The extraction of ``cdac_array`` gives 5% of each group to its own top plate and 2.5 fF or less from any group to the other side's top plate.
+     - The linearity bench, which measures each group to TP and to TN, not built yet.
+
+Cases of the second review
+--------------------------
+
+A second review of the plan and the specification found four more cases by reading. The shortest run that shows each was made, and each one held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 13
+     - In a DS step the averaging switch of that bit is still closed, so VR_AD drives both plates of the pair against the VR_CM tie. The DS steps come out at 1.33, 0.67 and 0.33 LSB instead of 4, 2 and 1, which gives 4.7 LSB of DNL.
+     - serious
+     - A DS step first opens the bit's averaging switch and the chosen group's VR_CM tie, then closes its VR_AD switch, and the opposite group stays on VR_CM. The sizing code uses this sequence, which gives 4, 2 and 1 LSB. The drivers and their schedule must follow it.
+     - ``test_ds_step_with_averaging_closed_by_hand``, ``test_corrected_ds_steps_by_hand``, ``test_ds_step_deck_agrees`` (a resistive ngspice deck); later the settling and carry benches.
+   * - 14
+     - The output as the signed sum of the ten steps takes only odd values, so every code is 2 LSB wide.
+     - serious
+     - The output is the signed sum less 1 where the eleventh comparison finds TP < TN, and DNL counts every integer code, a missing code as -1. The sizing Monte Carlo uses this definition.
+     - ``test_ideal_ramp_gives_every_code_once``, ``test_missing_code_counts_minus_one``; the linearity bench and the model must follow it (``frontend:spec:dnl``).
+   * - 15
+     - The VR_P coupling reaches 0.515 when all decisions agree near full scale, so the plan's 0.5 mV VR_P error at a slot end gives 0.57 LSB against the 0.25 LSB limit, and the planned settling paths never reach that state.
+     - serious
+     - The buffer must hold VR_P within 0.218 mV at every slot end, together with the other settling errors. The settling bench gets near-full-scale paths of both signs.
+     - ``test_worst_vr_p_coupling_when_decisions_agree``; the settling bench, not built yet (``frontend:spec:settling``).
+   * - 16
+     - 190 pF of MOS decoupling does not fit 0.018 mm2. At the real gate bias the worst corner needs 0.039 mm2 of nfet gate or 0.028 mm2 of pfet gate in accumulation, which takes the front end over 0.05 mm2.
+     - serious
+     - Use pfets in accumulation with both MIM layers stacked above them, which needs 0.0171 mm2 of gate area at the worst corner and leaves 5% for overhead in the decoupling budget. Redo the area budget before the floorplan.
+     - The decoupling density study (``benches/studies/decap_study.py``); the area row once the front end is assembled.
