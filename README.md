@@ -19,7 +19,7 @@ The machine must also have magic, netgen, klayout, ngspice and the SKY130 kit un
 
 ## The capacitor array
 
-`cdac_array` holds all four segments PL, PR, NL and NR of the DAC at the plan's weights. Each group of each segment is a set of cap_mim_m3_1 units of 3.0 um, two drawn units to a logical unit Cu, placed point-symmetric about the centre of a 24 by 24 grid. The 568 drawn units leave 8 inner dummies, and a ring of dummy units makes the array 26 by 26 units. A substrate guard ring encloses it.
+`cdac_array` holds all four segments PL, PR, NL and NR of the DAC at the plan's weights. Each group of each segment is a set of cap_mim_m3_1 units of 3.0 um, two drawn units to a logical unit Cu, placed point-symmetric about the centre of a 24 by 24 grid at a pitch of 4.85 um. The 568 drawn units leave 8 inner dummies, and a ring of dummy units makes the array 26 by 26 units. A substrate guard ring encloses it.
 
 | Group | B6 | B5 | B4 | B3r | B2 | B1 | B0 |
 |---|---|---|---|---|---|---|---|
@@ -48,6 +48,15 @@ Every port is labelled in the top cell.
 | `guard_ring_sub` | a p+ substrate ring around one MIM unit | A, B, VSS |
 | `guard_ring_nwell` | an n+ ring in n-well around one MIM unit | A, B, VDD |
 
+## Primitives
+
+| Function | Draws | Returns |
+|---|---|---|
+| `vibrix.mim.mim_array(spec)` | cap_mim_m3_1 units in named groups, each point-symmetric about the array centre, with a complete ring of dummies on VSS | the drawing (cell, ports and abutment box), the centroid of every group and the placement |
+| `vibrix.guard.guard_ring(kind, box)` | a closed p+ ring (`"sub"`) or an n+ ring in n-well (`"nwell"`) around a box, with li1 and met1 over the whole ring | the drawing with the ring's port |
+
+Each primitive closes its drawing with an abutment box on the kit's boundary layer. The box keeps half of each layer's spacing clear inside its edge, so two boxes that touch meet every spacing rule.
+
 ## The spec
 
 `vibrix.spec` holds the front end's spec as Python data, and `vibrix.spec.default` is the plan's. You change it with a TOML file of changes, for example
@@ -69,14 +78,16 @@ Extraction cannot see a missing dummy ring or guard ring, because neither change
 
 ## Results
 
-The figures below come from `signoff run signoff/frontend.toml` on the default spec.
+The figures below come from `signoff run signoff/frontend.toml --only drc,lvs,pex -v` on the default spec.
 
 | Cell | DRC | LVS | Area, um2 | Wiring, fF |
 |---|---|---|---|---|
-| cdac_array | clean | 676 devices, 31 ports match | 21640 | 2237 |
-| mim_array_small | clean | 60 devices, 15 ports match | 2406 | 168 |
+| cdac_array | clean | 676 devices, 31 ports match | 19995 | 2203 |
+| mim_array_small | clean | 60 devices, 15 ports match | 2275 | 166 |
 | guard_ring_sub | clean | 1 device, 3 ports match | 113 | 1.9 |
 | guard_ring_nwell | clean | 1 device, 3 ports match | 135 | 13.1 |
+
+In the extracted `cdac_array`, each group's bottom plate has about 5% of its capacitance again to its own top plate, and at most 2.5 fF to the other side's top plate. The top plates have 49 fF (TP) and 41 fF (TN) to VSS and 75 fF between them, which is well inside the 8% of the array that the plan allows for Cp. Both faults of the own rules, `dummy_ring_deleted` and `guard_ring_deleted`, are caught by `make check-rules` in the full sign-off run.
 
 `doc/ci_time.rst` lists the time of each step of `.ci/run`, and `doc/design_review.rst` keeps the design review.
 
