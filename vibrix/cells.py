@@ -100,7 +100,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        spec = specs.load(args.spec) if args.spec else specs.default
+        spec = specs.from_option(args.spec)
     except specs.SpecError as error:
         print(f"cells: {error}", file=sys.stderr)
         return 2

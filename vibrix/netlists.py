@@ -65,7 +65,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/netlists", help="folder of the SPICE files")
     args = parser.parse_args(argv)
     try:
-        spec = specs.load(args.spec) if args.spec else specs.default
+        spec = specs.from_option(args.spec)
     except specs.SpecError as error:
         print(f"netlists: {error}", file=sys.stderr)
         return 2

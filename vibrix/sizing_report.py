@@ -349,7 +349,7 @@ def main(argv=None, runs=sizing.RUNS):
     parser.add_argument("--out", default=str(REPORT), help="path of the report")
     args = parser.parse_args(argv)
     try:
-        spec = specs.load(args.spec) if args.spec else specs.default
+        spec = specs.from_option(args.spec)
     except specs.SpecError as error:
         progress(str(error))
         return 2

@@ -305,4 +305,9 @@ def load(path):
     return make(changes)
 
 
+def from_option(path):
+    """Return the spec that a --spec option names, or the default"""
+    return load(path) if path else default
+
+
 default = make()
