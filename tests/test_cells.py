@@ -45,3 +45,14 @@ def test_unknown_ring_kind_is_refused():
 def test_empty_ring_box_is_refused():
     with pytest.raises(ValueError, match="empty"):
         guard_ring("sub", (0, 0, 0, 10))
+
+
+def test_bad_spec_stops_before_anything_is_written(tmp_path):
+    from pathlib import Path
+
+    from vibrix import cells, netlists
+    bad = Path(__file__).parent / "cases" / "spec" / "weights_not_binary.toml"
+    for tool, folder in ((cells, tmp_path / "gds"), (netlists, tmp_path / "netlists")):
+        print(f"{tool.__name__}: refusing {bad.name}")
+        assert tool.main(["--spec", str(bad), "--out", str(folder)]) == 2
+        assert not folder.exists()
