@@ -1,8 +1,10 @@
 """Cells and primitives"""
 
+from pathlib import Path
+
 import pytest
 
-from vibrix import kit, spec as specs
+from vibrix import cells, kit, netlists, spec as specs
 from vibrix.cells import CELLS
 from vibrix.guard import guard_ring
 from vibrix.netlists import array_nets
@@ -48,9 +50,6 @@ def test_empty_ring_box_is_refused():
 
 
 def test_bad_spec_stops_before_anything_is_written(tmp_path):
-    from pathlib import Path
-
-    from vibrix import cells, netlists
     bad = Path(__file__).parent / "cases" / "spec" / "weights_not_binary.toml"
     for tool, folder in ((cells, tmp_path / "gds"), (netlists, tmp_path / "netlists")):
         print(f"{tool.__name__}: refusing {bad.name}")
