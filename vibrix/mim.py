@@ -45,11 +45,16 @@ def _top_contacts(drawing, x0, y0, unit):
                  x0 + unit - TOP_CUT_INSET, y0 + unit - TOP_CUT_INSET, enclosure=0)
 
 
+def _top_pad(drawing, x0, y0, unit):
+    """Cover a unit's via3 contacts with met4"""
+    drawing.rect("met4", x0 + TOP_METAL_INSET, y0 + TOP_METAL_INSET,
+                 x0 + unit - TOP_METAL_INSET, y0 + unit - TOP_METAL_INSET)
+
+
 def _dummy_tie(drawing, x0, y0, unit):
     """Tie a dummy's top plate down to its own bottom-plate tab"""
     middle = x0 + unit / 2
-    drawing.rect("met4", x0 + TOP_METAL_INSET, y0 + TOP_METAL_INSET,
-                 x0 + unit - TOP_METAL_INSET, y0 + unit - TOP_METAL_INSET)
+    _top_pad(drawing, x0, y0, unit)
     drawing.rect("met4", middle, y0 + LEG_BOTTOM, middle + 0.4, y0 + TOP_METAL_INSET)
     drawing.rect("via3", middle + 0.1, y0 + TAB_VIA3_Y[0], middle + 0.3, y0 + TAB_VIA3_Y[1])
 
@@ -67,8 +72,7 @@ def mim_unit(drawing, x0, y0, unit, top, bottom):
     """Draw one lone unit with its top plate on met4 and its bottom plate on met3"""
     _top_contacts(drawing, x0, y0, unit)
     _tab(drawing, x0, y0, unit)
-    drawing.rect("met4", x0 + TOP_METAL_INSET, y0 + TOP_METAL_INSET,
-                 x0 + unit - TOP_METAL_INSET, y0 + unit - TOP_METAL_INSET)
+    _top_pad(drawing, x0, y0, unit)
     middle = x0 + unit / 2 - 0.3
     drawing.rect("met2", middle - STUB_HALF, y0 + VIA2_Y[0] - 0.04, middle + STUB_HALF, y0 + VIA2_Y[1] + 0.04)
     drawing.port(top, "met4", x0 + unit / 2, y0 + unit / 2)
@@ -76,7 +80,7 @@ def mim_unit(drawing, x0, y0, unit, top, bottom):
 
 
 class _Rows:
-    """Track and bus bookkeeping of the bottom-plate nets"""
+    """Track slots of the bottom-plate nets, row by row"""
 
     def __init__(self):
         self.tracks = {}
@@ -99,7 +103,7 @@ def _top_plates(drawing, placement, side, spine):
     if jog_high - jog_low < 0.5:
         raise ValueError(f"a pitch of {pitch} um leaves no room for a top-plate jog")
     spine_column = -1 if side == "TP" else columns
-    extent = [None, None]
+    lows, highs = [], []
 
     def drop(column, after):
         # Centre a vertical met4 piece in the gap after or before a column
@@ -139,21 +143,22 @@ def _top_plates(drawing, placement, side, spine):
             if b[0] != spine_column:
                 left[id(b)] = b_drop[0]
             drawing.rect("met4", a_drop[0], y0 + jog_low, b_drop[1], y0 + jog_high)
-            extent[1] = max(extent[1] or y0 + jog_high, y0 + jog_high)
+            highs.append(y0 + jog_high)
         for run in runs:
             drawing.rect("met4", left[id(run)], y0 + TOP_METAL_INSET, right[id(run)], y0 + unit - TOP_METAL_INSET)
-        extent[0] = min(extent[0] if extent[0] is not None else y0, y0 + TOP_METAL_INSET)
-        extent[1] = max(extent[1] if extent[1] is not None else y0, y0 + unit - TOP_METAL_INSET)
+        lows.append(y0 + TOP_METAL_INSET)
+        highs.append(y0 + unit - TOP_METAL_INSET)
 
     # Draw the spine over every row of the side
-    drawing.rect("met4", spine[0], extent[0], spine[1], extent[1])
-    return extent
+    drawing.rect("met4", spine[0], min(lows), spine[1], max(highs))
+    return min(lows), max(highs)
 
 
 def mim_array(spec, name="mim_array"):
     """Draw a common-centroid cap_mim_m3_1 array with a dummy ring
 
-    Returns the drawing (cell, ports and abutment box) and the centroid of every group.
+    Returns the drawing (cell, ports and abutment box), the centroid of every group
+    and the placement.
     """
     placement = place(spec)
     pitch, unit = placement.pitch, placement.unit
