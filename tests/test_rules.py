@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from vibrix import rules
+from vibrix import cells, placement, rules
 
 # Load the case generator under a name of its own
 CASES_PATH = Path(__file__).parent / "cases" / "rules" / "layouts.py"
@@ -60,6 +60,45 @@ EXPECTED = [
             "missing dummy at row 4 column 8 (40.000, 20.000) um",
         ],
     ),
+    (
+        "inner_dummy_deleted",
+        DUMMY,
+        False,
+        ["1 inner dummy", "1 of 32 inner slots fail: empty slot at row 0 column 0 (0.000, 0.000) um"],
+    ),
+    (
+        "signal_missing_by_ring",
+        DUMMY,
+        False,
+        ["6 by 10 array", "1 of 32 inner slots fail: empty slot at row 2 column 7 (35.000, 10.000) um"],
+    ),
+    (
+        "ring_and_inner_missing",
+        DUMMY,
+        False,
+        [
+            "1 of 28 ring positions fail: missing dummy at row -1 column 3 (15.000, -5.000) um; ",
+            "1 of 32 inner slots fail: empty slot at row 1 column 2 (10.000, 5.000) um",
+        ],
+    ),
+    (
+        "inner_row_empty",
+        DUMMY,
+        False,
+        ["6 by 10 array", "8 of 32 inner slots fail", "row 1 column 0 (0.000, 5.000) um", "and 3 more"],
+    ),
+    (
+        "only_row_empty",
+        DUMMY,
+        False,
+        ["3 by 10 array", "5.000 um pitch", "8 of 8 inner slots fail", "row 0 column 0 (0.000, 0.000) um"],
+    ),
+    (
+        "lone_inner_unit",
+        DUMMY,
+        False,
+        ["6 by 10 array", "8 of 32 inner slots fail", "row 0 column 2 (10.000, 0.000) um"],
+    ),
     ("ring_deleted", DUMMY, False, ["4 by 8 array", "20 of 20 ring positions fail", "top plate on TP"]),
     ("no_ground_label", DUMMY, False, ["cannot judge 1 MIM array, the cell has no VSS label"]),
     (
@@ -105,12 +144,15 @@ EXPECTED = [
 ]
 
 
-def verdict_of(case, rule, directory):
-    path = layouts.build(case, directory)
+def verdict_of_file(path, rule):
     verdicts = rules.judge_file(path, report=print)
     found = [v for v in verdicts if v.rule == rule]
     assert len(found) == 1, [v.line() for v in verdicts]
     return found[0]
+
+
+def verdict_of(case, rule, directory):
+    return verdict_of_file(layouts.build(case, directory), rule)
 
 
 @pytest.mark.parametrize(
@@ -138,6 +180,12 @@ def test_bottom_plate_fault_leaves_the_top_plate_alone(tmp_path):
     assert "top plate" not in line, line
 
 
+def test_lone_inner_unit_fills_its_slot(tmp_path):
+    line = verdict_of("lone_inner_unit", DUMMY, tmp_path).line()
+    assert "row 1 column 3" not in line, line
+    assert "on no lattice" not in line, line
+
+
 def test_every_top_cell_is_judged(tmp_path):
     path = layouts.build("two_top_cells", tmp_path)
     verdicts = {(v.cell, v.rule): v for v in rules.judge_file(path, report=print)}
@@ -149,6 +197,140 @@ def test_every_top_cell_is_judged(tmp_path):
 def test_every_case_of_the_generator_is_expected():
     listed = {case for case, _, _, _ in EXPECTED} | {"two_top_cells"}
     assert listed == set(layouts.CASES)
+
+
+# Lattice finder
+
+TOLERANCE = 5
+PITCH = 1000
+
+
+def steps_of(lines):
+    """Pitches that the finder tries along lines of given coordinates"""
+    along = [value for _, values in lines for value in values]
+    across = [height for height, values in lines for _ in values]
+    return rules.lattice_steps(along, across, 2 * TOLERANCE)
+
+
+def lattice_units(columns, rows, slots=None, moved=None):
+    """Units on the given slots of a lattice, all by default, one of them moved by an offset"""
+    if slots is None:
+        slots = [(column, row) for row in range(rows) for column in range(columns)]
+    units = []
+    for column, row in slots:
+        x2, y2 = column * PITCH, row * PITCH
+        if moved is not None and moved[0] == (column, row):
+            x2 += moved[1]
+        units.append(rules.Unit(box=None, point=None, x2=x2, y2=y2))
+    return units
+
+
+def ring_slots(columns, rows):
+    return [
+        (column, row)
+        for row in range(rows)
+        for column in range(columns)
+        if row in (0, rows - 1) or column in (0, columns - 1)
+    ]
+
+
+@pytest.mark.parametrize(
+    "lines, expected",
+    [
+        ([(0, [0, 1000, 2000, 3000]), (5000, [0, 2000]), (9000, [0, 2000])], [1000]),
+        ([(0, [0, 1000]), (5000, [0, 2000, 4000]), (9000, [0, 2000, 4000])], [1000, 2000]),
+        ([(0, [0, 2000, 4000, 6000]), (5000, [0, 500]), (9000, [0, 1000])], [500, 2000]),
+        ([(0, [0, 2000, 4000, 6000]), (5000, [0, 1000]), (9000, [0, 500])], [500, 2000]),
+        ([(0, [0, 2000, 4000, 6000]), (5000, [0, 995])], [995, 2000]),
+        ([(0, [0, 2000, 4000, 6000]), (5000, [0, 994.5])], [2000]),
+        ([(0, [0, 2000, 4000, 6000]), (5000, [0, 800])], [2000]),
+        ([(0, [0]), (5000, [0])], []),
+    ],
+    ids=[
+        "single_steps_outnumber",
+        "double_steps_outnumber",
+        "finest_divisor_last",
+        "finest_divisor_first",
+        "divisor_at_tolerance",
+        "divisor_past_tolerance",
+        "step_not_a_divisor",
+        "no_step",
+    ],
+)
+def test_lattice_steps(lines, expected):
+    found = steps_of(lines)
+    print(f"steps of {lines}: {found}")
+    assert found == expected
+
+
+@pytest.mark.parametrize("island_first", [True, False], ids=["island_first", "island_last"])
+def test_island_inside_the_ring_joins_the_array(island_first):
+    island = [(2, 2), (3, 2), (2, 3), (3, 3)]
+    ring = ring_slots(6, 6)
+    slots = island + ring if island_first else ring + island
+    arrays, lone = rules.find_arrays(lattice_units(6, 6, slots), TOLERANCE)
+    order = "first" if island_first else "last"
+    print(f"island of 4 listed {order} in a 6 by 6 ring: {len(arrays)} array, {len(lone)} lone")
+    assert len(arrays) == 1 and not lone
+    assert (arrays[0].columns, arrays[0].rows) == (6, 6)
+    assert set(arrays[0].units) == set(slots)
+
+
+@pytest.mark.parametrize("offset, joins", [(2 * TOLERANCE, True), (2 * TOLERANCE + 1, False)])
+def test_lone_unit_joins_only_on_its_slot(offset, joins):
+    slots = ring_slots(5, 5) + [(2, 2)]
+    units = lattice_units(5, 5, slots, moved=((2, 2), offset))
+    arrays, lone = rules.find_arrays(units, TOLERANCE)
+    joined = (2, 2) in arrays[0].units
+    print(f"unit {offset} off its slot in a 5 by 5 ring: joins {joined}, {len(lone)} lone")
+    assert len(arrays) == 1
+    assert ((2, 2) in arrays[0].units) == joins
+    assert len(lone) == (0 if joins else 1)
+
+
+def test_stray_fine_step_falls_back_to_the_common_pitch():
+    units = lattice_units(4, 4)
+    units += [rules.Unit(box=None, point=None, x2=x2, y2=20 * PITCH) for x2 in (0, PITCH // 2)]
+    arrays, lone = rules.find_arrays(units, TOLERANCE)
+    print(f"4 by 4 lattice, stray pair at half its pitch: {len(arrays)} array, {len(lone)} lone")
+    assert len(arrays) == 1 and len(lone) == 2
+    assert (arrays[0].columns, arrays[0].rows, arrays[0].pitch_x2) == (4, 4, PITCH)
+
+
+# Built array
+
+
+def test_built_array_fails_without_its_corner_dummy(tmp_path):
+    drawing, _, plan = cells.cdac_array()
+    cells.write(drawing, tmp_path / "cdac_array.gds")
+
+    # Delete the plates, cuts and tab of the first inner dummy
+    # The box reaches 0.5 um below the unit for its tab, short of the track stubs of the row below.
+    row, column = plan.units(placement.DUMMY)[0]
+    x0, y0 = column * plan.pitch, row * plan.pitch
+    x1, y1 = x0 + plan.unit, y0 + plan.unit
+    doomed = []
+    for polygon in drawing.cell.polygons:
+        (left, bottom), (right, top) = polygon.bounding_box()
+        if left >= x0 - 0.2 and bottom >= y0 - 0.5 and right <= x1 + 0.2 and top <= y1 + 0.2:
+            doomed.append(polygon)
+    drawing.cell.remove(*doomed)
+    mutant = tmp_path / "mutant" / "cdac_array.gds"
+    cells.write(drawing, mutant)
+    print(f"deleted {len(doomed)} shapes of the inner dummy in row {row} column {column}")
+
+    # Judge the built array and its mutant
+    size = f"{plan.rows + 2} by {plan.columns + 2} array"
+    dummies = len(plan.units(placement.DUMMY))
+    clean = verdict_of_file(tmp_path / "cdac_array.gds", DUMMY)
+    assert clean.passed, clean.line()
+    assert size in clean.text and f"{dummies} inner dummies" in clean.text, clean.line()
+    found = verdict_of_file(mutant, DUMMY)
+    x, y = plan.position(row, column)
+    hole = f"1 of {plan.rows * plan.columns} inner slots fail: empty slot at row {row} column {column}"
+    assert not found.passed, found.line()
+    assert f"{dummies - 1} inner dummies" in found.text, found.line()
+    assert f"{hole} ({x:.3f}, {y:.3f}) um" in found.text, found.line()
 
 
 # Command line

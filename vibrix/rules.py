@@ -227,8 +227,12 @@ class Nets:
 # Lattices of MIM units
 
 
-def common_step(along, across, tolerance):
-    """Most common step between neighbours in lines of equal cross coordinate"""
+def lattice_steps(along, across, tolerance):
+    """Pitches to try along one axis, the finest first
+
+    The first is the finest step of which the most common step between neighbours is a whole
+    multiple, and the second, if it differs, is the most common step itself.
+    """
     order = sorted(range(len(along)), key=lambda i: (across[i], along[i]))
 
     # Split into lines of equal cross coordinate
@@ -245,9 +249,9 @@ def common_step(along, across, tolerance):
         values = sorted(along[i] for i in line)
         steps += [b - a for a, b in zip(values, values[1:]) if b - a > tolerance]
     if not steps:
-        return None
+        return []
 
-    # Pick the largest cluster of equal steps
+    # Cluster equal steps and find the most common
     steps.sort()
     clusters = [[steps[0]]]
     for step in steps[1:]:
@@ -256,7 +260,18 @@ def common_step(along, across, tolerance):
         else:
             clusters.append([step])
     best = max(clusters, key=len)
-    return best[len(best) // 2]
+    common = best[len(best) // 2]
+
+    # Prefer a finer step that divides it
+    # Empty rows leave steps of two pitches, which outnumber the single steps of the ring in an
+    # array of few rows, so the most common step alone would read the lattice at twice its pitch.
+    fine = common
+    for cluster in clusters:
+        step = cluster[len(cluster) // 2]
+        multiple = round(common / step)
+        if step < fine and multiple >= 2 and abs(common - multiple * step) <= tolerance:
+            fine = step
+    return [fine] if fine == common else [fine, common]
 
 
 def link(units, members, pitch_x2, pitch_y2, tolerance):
@@ -299,6 +314,74 @@ def link(units, members, pitch_x2, pitch_y2, tolerance):
     return groups
 
 
+def frame(units, members, pitch_x2, pitch_y2):
+    """Array spanned by linked units, or None if they fill only one row or column"""
+    origin = min(members, key=lambda i: (units[i].y2, units[i].x2))
+    places = {}
+    for i in members:
+        column = round((units[i].x2 - units[origin].x2) / pitch_x2)
+        row = round((units[i].y2 - units[origin].y2) / pitch_y2)
+        places.setdefault((column, row), i)
+    first_column = min(c for c, _ in places)
+    columns = max(c for c, _ in places) - first_column + 1
+    rows = max(r for _, r in places) + 1
+    if columns < 2 or rows < 2:
+        return None
+    array = Array(
+        pitch_x2=pitch_x2,
+        pitch_y2=pitch_y2,
+        origin_x2=units[origin].x2 + first_column * pitch_x2,
+        origin_y2=units[origin].y2,
+        columns=columns,
+        rows=rows,
+    )
+    array.units = {(c - first_column, r): units[i] for (c, r), i in places.items()}
+    return array
+
+
+def slot_of(array, unit, tolerance):
+    """Column and row of the array slot that a unit sits on, or None"""
+    column = round((unit.x2 - array.origin_x2) / array.pitch_x2)
+    row = round((unit.y2 - array.origin_y2) / array.pitch_y2)
+    if not (0 <= column < array.columns and 0 <= row < array.rows):
+        return None
+    x2 = array.origin_x2 + column * array.pitch_x2
+    y2 = array.origin_y2 + row * array.pitch_y2
+    if abs(unit.x2 - x2) > tolerance or abs(unit.y2 - y2) > tolerance:
+        return None
+    return column, row
+
+
+def lattices(units, remaining, pitch_x2, pitch_y2, tolerance):
+    """Arrays of one pitch among the remaining units, each with the units it takes"""
+    groups = link(units, remaining, pitch_x2, pitch_y2, tolerance)
+    groups.sort(key=len, reverse=True)
+    taken = set()
+    found = []
+    for group in groups:
+        members = [i for i in group if i not in taken]
+        if not members:
+            continue
+        array = frame(units, members, pitch_x2, pitch_y2)
+        if array is None:
+            continue
+
+        # Take in units on its slots that link to no neighbour
+        # A unit whose eight neighbours are all empty forms a group of its own, so the largest
+        # array claims it here rather than calling its slot empty.
+        own = set(members)
+        for i in remaining:
+            if i in taken or i in own:
+                continue
+            place = slot_of(array, units[i], tolerance)
+            if place is not None and place not in array.units:
+                array.units[place] = units[i]
+                members.append(i)
+        taken.update(members)
+        found.append((array, members))
+    return found
+
+
 def find_arrays(units, tolerance):
     """Split MIM units into arrays on regular lattices and lone units"""
     tolerance2 = 2 * tolerance
@@ -309,39 +392,23 @@ def find_arrays(units, tolerance):
     while len(remaining) >= 4:
         xs = [units[i].x2 for i in remaining]
         ys = [units[i].y2 for i in remaining]
-        pitch_x2 = common_step(xs, ys, tolerance2)
-        pitch_y2 = common_step(ys, xs, tolerance2)
-        if pitch_x2 is None or pitch_y2 is None:
+        steps_x = lattice_steps(xs, ys, tolerance2)
+        steps_y = lattice_steps(ys, xs, tolerance2)
+        if not steps_x or not steps_y:
             break
 
+        # Try the finest pitches, then the most common
         found = []
-        for group in link(units, remaining, pitch_x2, pitch_y2, tolerance2):
-            origin = min(group, key=lambda i: (units[i].y2, units[i].x2))
-            places = {}
-            for i in group:
-                column = round((units[i].x2 - units[origin].x2) / pitch_x2)
-                row = round((units[i].y2 - units[origin].y2) / pitch_y2)
-                places.setdefault((column, row), i)
-            first_column = min(c for c, _ in places)
-            columns = max(c for c, _ in places) - first_column + 1
-            rows = max(r for _, r in places) + 1
-            if columns < 2 or rows < 2:
-                continue
-            array = Array(
-                pitch_x2=pitch_x2,
-                pitch_y2=pitch_y2,
-                origin_x2=units[origin].x2 + first_column * pitch_x2,
-                origin_y2=units[origin].y2,
-                columns=columns,
-                rows=rows,
-            )
-            array.units = {(c - first_column, r): units[i] for (c, r), i in places.items()}
-            found.append((array, group))
+        pairs = [(steps_x[0], steps_y[0]), (steps_x[-1], steps_y[-1])]
+        for pitch_x2, pitch_y2 in dict.fromkeys(pairs):
+            found = lattices(units, remaining, pitch_x2, pitch_y2, tolerance2)
+            if found:
+                break
         if not found:
             break
 
         arrays += [array for array, _ in found]
-        taken = {i for _, group in found for i in group}
+        taken = {i for _, members in found for i in members}
         remaining = [i for i in remaining if i not in taken]
 
     lone = [units[i] for i in remaining]
@@ -368,16 +435,29 @@ def mim_units(cell):
 # Dummy ring rule
 
 
+def listing(items, separator):
+    """The first few items in full and a count of the rest"""
+    listed = separator.join(items[:LISTED])
+    if len(items) > LISTED:
+        listed += f"{separator}and {len(items) - LISTED} more"
+    return listed
+
+
 def judge_ring(cell, array, nets, ground):
-    """Failures and counts of one array's dummy ring"""
+    """Ring failures, empty inner slots, ring size, inner dummies and half-tied units"""
+
+    # Name a slot by its row and column in the active grid
+    def place(column, row):
+        x, y = array.centre(column, row)
+        return f"row {row - 1} column {column - 1} {cell.at(x, y)}"
+
+    # Check every ring position for a dummy on VSS
     failures = []
     ring = list(array.ring())
     for column, row in ring:
-        x, y = array.centre(column, row)
-        place = f"row {row - 1} column {column - 1} {cell.at(x, y)}"
         unit = array.units.get((column, row))
         if unit is None:
-            failures.append(f"missing dummy at {place}")
+            failures.append(f"missing dummy at {place(column, row)}")
             continue
         top = nets.probe("capm", unit.point)
         bottom = nets.probe("met3", unit.point)
@@ -387,22 +467,23 @@ def judge_ring(cell, array, nets, ground):
         if bottom not in ground:
             problems.append(f"bottom plate {nets.describe(bottom)}")
         if problems:
-            failures.append(f"dummy at {place} has its " + " and ".join(problems))
+            failures.append(f"dummy at {place(column, row)} has its " + " and ".join(problems))
 
-    # Count inner dummies and note inner units with one plate on VSS
+    # Name empty inner slots, count inner dummies and note half-tied units
+    holes = []
     inner = 0
     halves = []
     for column, row in array.inside():
         unit = array.units.get((column, row))
         if unit is None:
+            holes.append(f"empty slot at {place(column, row)}")
             continue
         tied = [nets.probe(layer, unit.point) in ground for layer in ("capm", "met3")]
         if all(tied):
             inner += 1
         elif any(tied):
-            x, y = array.centre(column, row)
-            halves.append(f"row {row - 1} column {column - 1} {cell.at(x, y)}")
-    return failures, len(ring), inner, halves
+            halves.append(place(column, row))
+    return failures, holes, len(ring), inner, halves
 
 
 def summary(cell, array, ring, inner, halves):
@@ -418,22 +499,19 @@ def summary(cell, array, ring, inner, halves):
     if inner:
         text += f", {count(inner, 'inner dummy', 'inner dummies')}"
     if halves:
-        listed = ", ".join(halves[:LISTED])
-        more = f" and {len(halves) - LISTED} more" if len(halves) > LISTED else ""
         units = count(len(halves), "inner unit")
-        text += f" (note: {units} with one plate on {GROUND}, at {listed}{more})"
+        text += f" (note: {units} with one plate on {GROUND}, at {listing(halves, ', ')})"
     return text
 
 
 def check_dummy_ring(cell):
-    """Every MIM array has a complete ring of dummies with both plates on VSS"""
+    """Every MIM array has a complete ring of dummies on VSS and a unit in every slot inside it"""
     units = mim_units(cell)
     arrays, lone = find_arrays(units, cell.tolerance)
     loose = ""
     if lone:
-        places = ", ".join(cell.at(u.x2 / 2, u.y2 / 2) for u in lone[:LISTED])
-        more = f" and {len(lone) - LISTED} more" if len(lone) > LISTED else ""
-        loose = f"; {count(len(lone), 'capm shape')} on no lattice at {places}{more}"
+        places = [cell.at(u.x2 / 2, u.y2 / 2) for u in lone]
+        loose = f"; {count(len(lone), 'capm shape')} on no lattice at {listing(places, ', ')}"
     if not arrays:
         return Verdict(cell.name, DUMMY_RULE, True, "no MIM array" + loose)
 
@@ -453,12 +531,16 @@ def check_dummy_ring(cell):
     failures = []
     parts = []
     for array in arrays:
-        found, ring, inner, halves = judge_ring(cell, array, nets, ground)
+        found, holes, ring, inner, halves = judge_ring(cell, array, nets, ground)
         text = summary(cell, array, ring, inner, halves)
+        problems = []
         if found:
-            listed = "; ".join(found[:LISTED])
-            more = f"; and {len(found) - LISTED} more" if len(found) > LISTED else ""
-            failures.append(f"{text}: {len(found)} of {ring} ring positions fail: {listed}{more}")
+            problems.append(f"{len(found)} of {ring} ring positions fail: {listing(found, '; ')}")
+        if holes:
+            slots = (array.rows - 2) * (array.columns - 2)
+            problems.append(f"{len(holes)} of {slots} inner slots fail: {listing(holes, '; ')}")
+        if problems:
+            failures.append(f"{text}: " + "; ".join(problems))
         parts.append(text)
     if failures:
         text = " | ".join(failures)

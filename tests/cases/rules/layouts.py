@@ -300,6 +300,31 @@ def two_faults_missing_last(path):
     return array_cell(path, bottom_off={(-1, 0)}, missing={(4, 8)})
 
 
+def inner_dummy_deleted(path):
+    return array_cell(path, inner_dummies={(0, 0), (3, 7)}, missing={(0, 0)})
+
+
+def signal_missing_by_ring(path):
+    return array_cell(path, missing={(2, 7)})
+
+
+def ring_and_inner_missing(path):
+    return array_cell(path, missing={(-1, 3), (1, 2)})
+
+
+def inner_row_empty(path):
+    return array_cell(path, missing={(1, column) for column in range(8)})
+
+
+def only_row_empty(path):
+    return array_cell(path, rows=1, missing={(0, column) for column in range(8)})
+
+
+def lone_inner_unit(path):
+    around = {(1 + a, 3 + b) for a in (-1, 0, 1) for b in (-1, 0, 1) if (a, b) != (0, 0)}
+    return array_cell(path, missing=around)
+
+
 def ring_deleted(path):
     return array_cell(path, ring=False)
 
@@ -417,6 +442,12 @@ CASES = {
     "dummy_bottom_off": dummy_bottom_off,
     "two_faults_missing_first": two_faults_missing_first,
     "two_faults_missing_last": two_faults_missing_last,
+    "inner_dummy_deleted": inner_dummy_deleted,
+    "signal_missing_by_ring": signal_missing_by_ring,
+    "ring_and_inner_missing": ring_and_inner_missing,
+    "inner_row_empty": inner_row_empty,
+    "only_row_empty": only_row_empty,
+    "lone_inner_unit": lone_inner_unit,
     "ring_deleted": ring_deleted,
     "no_ground_label": no_ground_label,
     "two_arrays_bad_first": two_arrays_bad_first,
