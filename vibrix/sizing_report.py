@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from vibrix import sizing
+from vibrix import reference_charge, sizing
 from vibrix import spec as specs
 
 COMMAND = "python -m vibrix.sizing_report"
@@ -28,6 +28,9 @@ def compute(spec, runs=sizing.RUNS, seed=sizing.SEED):
     progress("coupling of every reference at every slot end of every code path")
     ripple = sizing.ripple_ratio(spec)
     budget = sizing.vr_p_budget(spec)
+
+    progress("charge through every reference on every path, and the VR_P error that it leaves")
+    charge = reference_charge.ripple_figures(spec)
 
     progress("range of the steps against the input")
     span = sizing.range_figures(spec)
@@ -63,6 +66,11 @@ def compute(spec, runs=sizing.RUNS, seed=sizing.SEED):
         "vr_p_coupling_max": budget["coupling"],
         "vr_p_coupling_first_slot": budget["first_slot"],
         "vr_p_error_budget_mv": budget["error_v"] * 1e3,
+        "buffer_output_ohm": charge["resistance"],
+        "buffer_decoupling_pf": charge["capacitance"] * 1e12,
+        "buffer_tau_ns": charge["tau"] * 1e9,
+        "ripple_error_ratio": charge["ratio"],
+        "ripple_error_ratio_doubled_step": charge["ratio_doubled"],
         "dac_steps_lsb": span["steps_lsb"],
         "half_range_lsb": span["half_range_lsb"],
         "range_margin_of_half_range_pct": span["margin_of_half_range"] * 100,
@@ -79,6 +87,15 @@ def compute(spec, runs=sizing.RUNS, seed=sizing.SEED):
         "kt_c_noise_uv": sizing.kt_c_noise(spec) * 1e6,
         "kt_c_noise_no_parasitic_uv": sizing.kt_c_noise(spec, parasitic_fraction=0.0) * 1e6,
     }
+    for name in reference_charge.SCHEMES:
+        worst = charge["worst"][name]
+        figures[f"ripple_error_coupling_{name}_lsb"] = worst["magnitude"]
+        figures[f"ripple_error_coupling_{name}_slot"] = worst["slot"]
+        figures[f"ripple_error_{name}_mv"] = abs(worst["error_v"]) * 1e3
+    for name in ("corrected", "conventional"):
+        for reference, amount in charge["msb"][name].items():
+            figures[f"msb_charge_{name}_{reference.lower()}_fc"] = settled(amount * 1e15)
+            figures[f"msb_charge_{name}_{reference.lower()}_cu_vr_p"] = settled(amount / charge["unit_charge"])
     for group, size in plan_steps["steps"]:
         figures[f"ds_step_plan_{group.lower()}_lsb"] = size
     for group, size in steps["steps"]:
@@ -92,6 +109,7 @@ def compute(spec, runs=sizing.RUNS, seed=sizing.SEED):
         "figures": figures,
         "limits": limits,
         "budget": budget,
+        "charge": charge,
         "plan_steps": plan_steps,
         "runs": runs,
         "seed": seed,
@@ -120,6 +138,16 @@ def verdict(holds):
     return "yes" if holds else "no"
 
 
+def settled(value, digits=9):
+    """Return a figure with the float residue of charges that cancel rounded off, and no negative zero"""
+    return round(value, digits) + 0.0
+
+
+def signed(value, digits):
+    """Return a charge with its sign, or a bare 0 where it cancels"""
+    return "0" if value == 0 else f"{value:+.{digits}f}"
+
+
 def near(value, claim):
     """Return whether a figure lies within 2% of an approximate claim of the plan"""
     return abs(value - claim) <= 0.02 * abs(claim)
@@ -129,6 +157,7 @@ def render(results):
     """Return the report text"""
     spec, dac, f = results["spec"], results["dac"], results["figures"]
     limits, budget, plan_steps = results["limits"], results["budget"], results["plan_steps"]
+    charge = results["charge"]
     fraction = results["fraction"]
     weights = dac.code_weights()
     vr_p = spec["references"]["vr_p"]
@@ -205,8 +234,10 @@ def render(results):
     text.append(table(("Claim", "Plan", "Bookkeeping", "Holds"), [
         ("Unit capacitor gain of DS-SS (unit_cap_8x)", "8 times", f"{f['unit_cap_gain']:.3f} times",
          verdict(f["unit_cap_gain"] >= 8)),
-        ("VR_P coupling, BCA-SS over conventional (ripple_halved)", "one half", f"{f['ripple_ratio']:.3f}",
-         verdict(abs(f["ripple_ratio"] - 0.5) < 1e-6)),
+        ("VR_P error times coupling, BCA-SS over conventional at equal steps (ripple_halved)", "one half",
+         f"{f['ripple_error_ratio']:.3f} (coupling alone {f['ripple_ratio']:.3f}, "
+         f"doubled step {f['ripple_error_ratio_doubled_step']:.3f})",
+         verdict(charge["halved"])),
         ("Largest VR_P coupling to TP - TN", "up to 0.45", f"{f['vr_p_coupling_max']:.4f}",
          verdict(f["vr_p_coupling_max"] <= 0.45)),
         ("VR_P error at a slot end", "0.5 mV", f"{f['vr_p_error_budget_mv']:.4f} mV",
@@ -261,7 +292,9 @@ def render(results):
         "The VR_CM coupling of BCA-SS cancels, as the reference paper argues, because the averaged plates sit "
         "on VR_CM on both sides. The VR_P coupling does not halve against steps of equal size, since both "
         "runs leave the same plates on VR_P. The half appears only against the doubled step. A DS step leaves "
-        "the chosen group on VR_AD and the opposite one on VR_CM, so VR_CM couples in the last slots.\n")
+        "the chosen group on VR_AD and the opposite one on VR_CM, so VR_CM couples in the last slots. The "
+        "coupling is only one factor of the ripple, and the section on reference charge judges the claim by "
+        "the VR_P error times the coupling.\n")
 
     text.append("VR_P budget of the buffer\n-------------------------\n")
     text.append(
@@ -275,6 +308,54 @@ def render(results):
         ("VR_P error at a slot end for the settling row", f"{f['vr_p_error_budget_mv']:.4f} mV"),
         ("Slot end where the largest coupling first appears", budget["first_slot"]),
     ]) + "\n")
+
+    text.append("Reference charge\n----------------\n")
+    text.append(
+        "The charge that a reference delivers in a switch change is the change of the bottom-plate charge "
+        "C (V - Vtop) of every plate that it holds after the change, where Vtop is the top plate of that "
+        "plate's side. A plate that moves from one reference to another is charged through the new one, as "
+        "with break-before-make switches, and plates that only averaging switches join move no reference "
+        "charge. A charge is positive when the reference delivers it into the array and negative when the "
+        "array returns it. In every event the charges of all four references add up to Cp times the moves of "
+        "TP and TN. The table gives the MSB step for decision +, and decision - gives the same charges.\n")
+    rows = []
+    for reference in sizing.REFERENCES:
+        key = reference.lower()
+        cells = [signed(f[f"msb_charge_{name}_{key}_{unit}"], digits)
+                 for name in ("corrected", "conventional") for unit, digits in (("cu_vr_p", 4), ("fc", 2))]
+        rows.append((reference, *cells))
+    text.append(table(("Reference", "BCA-SS, Cu VR_P", "BCA-SS, fC", "Conventional, Cu VR_P", "Conventional, fC"),
+                      rows) + "\n")
+    text.append(
+        "The VR_P buffer is taken as an ideal source behind an output resistance R, with a decoupling "
+        "capacitance C on VR_P. Each switch event takes its charge from C at once, and the error recovers "
+        "with the time constant R C. The events fall at the plan's times, "
+        f"{reference_charge.FIRST_PHASE_S * 1e9:g} ns after the decision of each "
+        f"{reference_charge.SLOT_S * 1e9:g} ns slot for the first phase or a one-phase step and "
+        f"{reference_charge.SECOND_PHASE_S * 1e9:g} ns after it for the second phase. Every conversion starts "
+        "with VR_P at its nominal value at the end of sampling. At the end of every slot of every path the "
+        "VR_P error is multiplied by the VR_P coupling of that slot end and expressed in LSB.\n")
+    text.append(table(("Figure", "Value"), [
+        ("Output resistance R", f"{f['buffer_output_ohm']:g} ohm"),
+        ("Decoupling C", f"{f['buffer_decoupling_pf']:g} pF"),
+        ("Time constant R C", f"{f['buffer_tau_ns']:.2f} ns"),
+    ]) + "\n")
+    rows = []
+    for name, label in reference_charge.SCHEMES.items():
+        worst = charge["worst"][name]
+        rows.append((label, charge["slots"][name], f"{worst['magnitude']:.4f}", worst["slot"],
+                     " and ".join(f"``{path}``" for path in worst["paths"]),
+                     f"{abs(worst['error_v']) * 1e3:.4f}", f"{abs(worst['coupling']):.4f}"))
+    text.append(table(("Scheme", "Slots", "Worst, LSB", "Slot", "Paths", "VR_P error, mV", "Coupling"), rows) + "\n")
+    steps = charge["slots"]["conventional"]
+    text.append(
+        f"The conventional and doubled runs have no DS steps and end after slot {steps}. Their error only "
+        "decays after that while the coupling stays, so their worst lies in the slots that they have. "
+        "The claim that charge averaging halves the ripple holds when the worst of BCA-SS is at most "
+        f"{reference_charge.CLAIM_RATIO:g} times the worst of conventional steps of equal size. The ratio is "
+        f"{f['ripple_error_ratio']:.3f}, so the claim {'holds' if charge['halved'] else 'does not hold'} under "
+        f"this bookkeeping. The coupling alone gives {f['ripple_ratio']:.3f}, and BCA-SS over the doubled step "
+        f"of the reference paper, Section III.A, gives {f['ripple_error_ratio_doubled_step']:.3f}.\n")
 
     text.append("DAC range\n---------\n")
     text.append(
@@ -338,8 +419,10 @@ def render(results):
 
     text.append("Limits of this report\n---------------------\n")
     text.append(
-        "The figures are DC end states and hold only when every slot settles. Switch sizes, the charge into "
-        "each reference, the decoupling and the supply current are not part of this report yet.\n")
+        "The figures are DC end states and hold only when every slot settles. The reference charge section "
+        "starts every conversion with VR_P at its nominal value and holds VR_CM and VR_AD ideal, so the "
+        "reset charge, the error left by the previous conversion and the string taps are not in it. Switch "
+        "sizes and the supply current are not part of this report yet.\n")
     return "\n".join(text)
 
 

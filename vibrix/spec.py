@@ -58,6 +58,10 @@ DEFAULT = {
         "sheet_ohm": 325.0,
         "total_ohm": 11000.0,
     },
+    "buffer": {
+        "output_ohm": 40.0,
+        "decoupling_pf": 150.0,
+    },
 }
 
 # Changes that give the small test array: three groups per segment in a 4 by 8 grid
@@ -256,6 +260,11 @@ def _check_string(data):
     _positive(data, "string.total_ohm")
 
 
+def _check_buffer(data):
+    _positive(data, "buffer.output_ohm")
+    _positive(data, "buffer.decoupling_pf")
+
+
 def _check(data):
     # Check types and signs
     unit = _positive(data, "unit.size_um")
@@ -284,6 +293,7 @@ def _check(data):
     _check_grid(data)
     _check_references(data)
     _check_string(data)
+    _check_buffer(data)
 
 
 def make(changes=None, base=None):
