@@ -31,7 +31,7 @@ The first twelve rows restate the findings of the design review of the front-end
      - The top-plate parasitic left the full scale uncovered, and the LSB was not the real step.
      - serious
      - B3r takes a VR_CM-based step worth 16 Cu, Cp stays below 8%, and the LSB is the real step at the comparator. The sizing report gives 639 LSB of steps, a margin of 4.2% of VR_P / 2 at Cp = 8%, and coverage up to Cp = 12.5%.
-     - ``test_range_by_hand``, ``test_parasitic_just_past_largest_is_not_covered``; later the linearity bench.
+     - ``test_range_by_hand``, ``test_parasitic_just_past_largest_is_not_covered``; the linearity bench, which prints the range and the missing codes of a ramp past plus and minus VR_P / 2 (``test_clipping_array_misses_codes``, ``test_ramp_short_of_full_scale_misses_its_end_codes``).
    * - 4
      - VR_P near 1 V has no headroom and no switch drive at ss, 1.62 V, -40 C.
      - serious
@@ -56,17 +56,17 @@ The first twelve rows restate the findings of the design review of the front-end
      - Capacitances parsed from netlist text are equal in every sample, and ``m=`` gives copies one mismatch draw.
      - moderate
      - The schematic repeats one instance per drawn unit, Magic extracts one per drawn unit, and every group's bottom-plate net is labelled in the top cell.
-     - ``test_one_instance_per_drawn_unit_on_the_full_array``; LVS of ``cdac_array`` (676 devices); later the linearity bench at 40 samples.
+     - ``test_one_instance_per_drawn_unit_on_the_full_array``; LVS of ``cdac_array`` (676 devices); the linearity bench, which measures every group in ngspice at 40 samples of each corner.
    * - 9
      - The ripple comparison used a conventional step twice the size of the BCA step.
      - moderate
-     - The comparison uses conventional steps of equal size. Under the charge bookkeeping the VR_P coupling is then the same in both schemes, a ratio of 1.00, and one half appears only against the doubled step. The claim stays open with that figure.
-     - ``test_ripple_ratio_by_hand``; the ripple bench, not built yet (``vibrix:claim:ripple_halved``).
+     - The comparison uses conventional steps of equal size. The VR_P coupling alone is then the same in both schemes, a ratio of 1.00, so the claim is judged by the VR_P error times the coupling (row 17).
+     - ``test_ripple_ratio_by_hand``; the ripple bench, not built yet (``vibrix:stretch:ripple_ratio``).
    * - 10
      - An off-centroid MSB unit shows in DNL only through its shrink.
      - moderate
      - The fault shrinks the moved unit to half its area, and the centroid test catches the move.
-     - ``test_every_centroid_is_the_array_centre``, ``test_one_moved_unit_fails_the_check``; the fault waits for the linearity bench (``vibrix:fault:msb_off_centroid``).
+     - ``test_every_centroid_is_the_array_centre``, ``test_one_moved_unit_fails_the_check``; the fault ``msb_off_centroid``, which ``signoff run`` catches by ``spec:dnl``.
    * - 11
      - Rule capm.11 leaves no room for met3 wiring between units.
      - minor
@@ -76,7 +76,7 @@ The first twelve rows restate the findings of the design review of the front-end
      - Bottom-plate wiring couples to both top plates, which a bench that measures only its own top plate misses.
      - moderate
      - The tracks run under the bottom plates of their own row, shielded by met3. The extraction of ``cdac_array`` gives 5% of each group to its own top plate and 2.5 fF or less from any group to the other side's top plate.
-     - The linearity bench, which measures each group to TP and to TN, not built yet.
+     - The linearity bench, which measures each group to TP and to TN and solves both top plates together.
 
 Cases of the second review
 --------------------------
@@ -101,7 +101,7 @@ A second review of the plan and the specification found four more cases by readi
      - The output as the signed sum of the ten steps takes only odd values, so every code is 2 LSB wide.
      - serious
      - The output is the signed sum less 1 where the eleventh comparison finds TP < TN, and DNL counts every integer code, a missing code as -1. The sizing Monte Carlo uses this definition.
-     - ``test_ideal_ramp_gives_every_code_once``, ``test_missing_code_counts_minus_one``; the linearity bench and the model must follow it (``frontend:spec:dnl``).
+     - ``test_ideal_ramp_gives_every_code_once``, ``test_missing_code_counts_minus_one``; the linearity bench, which uses the same definition (``test_ideal_array_has_no_dnl_or_inl``); the model must follow it (``vibrix:view:veriloga``).
    * - 15
      - The VR_P coupling reaches 0.515 when all decisions agree near full scale, so the plan's 0.5 mV VR_P error at a slot end gives 0.57 LSB against the 0.25 LSB limit, and the planned settling paths never reach that state.
      - serious
@@ -112,3 +112,46 @@ A second review of the plan and the specification found four more cases by readi
      - serious
      - Use pfets in accumulation with both MIM layers stacked above them, which needs 0.0171 mm2 of gate area at the worst corner and leaves 5% for overhead in the decoupling budget. Redo the area budget before the floorplan.
      - The decoupling density study (``benches/studies/decap_study.py``); the area row once the front end is assembled.
+
+Cases of the review of the array
+--------------------------------
+
+The review of the first capacitor array found two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 17
+     - The sizing report judged the claim that charge averaging halves the ripple by the VR_P coupling alone, which is 1.00 at equal steps. The ripple that reaches the output is the VR_P error times the coupling, and the error comes from the charge that each step moves through VR_P.
+     - moderate
+     - The sizing code keeps the charge of VR_P, VR_CM, VR_AD and VSS in every slot of every path, and judges the claim by the VR_P error times the coupling at every slot end, through the first-order buffer of the spec (40 ohm, 150 pF). BCA-SS leaves 0.406 times the worst of conventional steps of equal size, so the claim holds. The coupling ratio (1.00) and the ratio against the doubled step of the reference paper (0.095) stand beside it in the sizing report.
+     - ``test_msb_charge_at_no_parasitic_by_hand`` (3.61 Cu VR_P returned against 6.99 drawn), ``test_default_design_halves_the_ripple``; later the ripple bench (``vibrix:stretch:ripple_ratio``).
+   * - 18
+     - A deleted inner dummy in a corner slot of the 24 by 24 grid left the ring complete, LVS unchanged and the own rules passing, while two signal units lost a neighbour.
+     - moderate
+     - The dummy ring rule also requires a unit in every lattice slot inside the ring, and names each empty slot.
+     - The rule cases ``inner_dummy_deleted`` and ``signal_missing_by_ring``, and ``test_built_array_fails_without_its_corner_dummy`` on the drawn ``cdac_array``.
+
+Finding of the linearity bench
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The bottom-plate tracks and buses add a nearly fixed capacitance to their own top plate for every group, so the small groups carry more per Cu than the MSB (41.84 fF for B0 against 41.70 fF per Cu for B6 at tt). Codes -384, -1, 0 and 128 come out about 0.2 LSB narrow before any mismatch, and the mean plus three sigma of DNL reaches 0.40 LSB at ff_cold against the 0.5 LSB row.
+     - moderate
+     - None yet, because the row holds at every corner. Shielded routing of the bottom-plate tracks, or track lengths in proportion to each group's weight, would take most of the 0.1 LSB margin back.
+     - The linearity bench at three corners (``spec:dnl``).

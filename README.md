@@ -2,7 +2,7 @@
 
 vibrix is a Python package that draws SKY130 layout primitives with gdstk, and the differential SAR front end that is built from them: the sampling switches, the charge-redistribution DAC with its switch drivers, and the reference buffer of a 10-bit converter at 20 MS/s and 1.8 V. The DAC uses bitwise charge averaging (BCA-SS) and double settling against VR_AD (DS-SS) as the reference paper describes them in Sections III.A and III.B. You describe a design in a Python spec, `make` turns it into layout and schematics, and `signoff run signoff/frontend.toml` judges the result against the specification in `signoff/frontend.limits.toml`.
 
-This release holds the first central cell, the capacitor array of the CDAC, with the primitives it is built from. The sampling switch, the drivers, the reference buffer and the benches come later and stand in `signoff/pending`.
+This release holds the first central cell, the capacitor array of the CDAC, with the primitives it is built from, and the linearity bench that holds the extracted array to the dnl and inl rows. The sampling switch, the drivers, the reference buffer and the other benches come later and stand in `signoff/pending`.
 
 ## Getting started
 
@@ -72,9 +72,11 @@ and `make SPEC=my_changes.toml`. The spec is checked before anything is drawn or
 
 `make` runs `vibrix.sizing_report` before it draws. It models every capacitor with its bottom-plate voltage, conserves charge on the floating top plates, and steps through the switching sequence. The build stops if the mean plus three sigma of the largest |DNL| or |INL| of the array's Monte Carlo misses its limit. The committed report `doc/sizing_report.rst` gives every figure with the command that made it.
 
+`vibrix.reference_charge` keeps the charge that VR_P, VR_CM, VR_AD and VSS deliver in every phase of every slot of every code path. It feeds the VR_P charge through a first-order buffer, whose output resistance and decoupling are the spec's `[buffer]` fields (40 ohm and 150 pF by default), and multiplies the VR_P error at every slot end by the VR_P coupling there. The sizing report judges the claim that charge averaging halves the ripple by that product, BCA-SS against conventional steps of equal size.
+
 ## Own layout rules
 
-Extraction cannot see a missing dummy ring or guard ring, because neither changes the circuit. `make check-rules` therefore runs `vibrix.rules` on every built GDS. It checks that every MIM array has a complete ring of dummy units with both plates of each on VSS, and that every marked device group lies inside a closed guard ring of the right kind. A primitive marks a group with a rectangle and a `guard=sub` or `guard=nwell` label on layer 236/0, which no kit deck reads.
+Extraction cannot see a missing dummy ring or guard ring, because neither changes the circuit. `make check-rules` therefore runs `vibrix.rules` on every built GDS. It checks that every MIM array has a complete ring of dummy units with both plates of each on VSS and a unit in every lattice slot inside the ring, and that every marked device group lies inside a closed guard ring of the right kind. A primitive marks a group with a rectangle and a `guard=sub` or `guard=nwell` label on layer 236/0, which no kit deck reads.
 
 ## Results
 
@@ -87,7 +89,42 @@ The figures below come from `signoff run signoff/frontend.toml --only drc,lvs,pe
 | guard_ring_sub | clean | 1 device, 3 ports match | 113 | 1.9 |
 | guard_ring_nwell | clean | 1 device, 3 ports match | 135 | 13.1 |
 
-In the extracted `cdac_array`, each group's bottom plate has about 5% of its capacitance again to its own top plate, and at most 2.5 fF to the other side's top plate. The top plates have 49 fF (TP) and 41 fF (TN) to VSS and 75 fF between them, which is well inside the 8% of the array that the plan allows for Cp. Both faults of the own rules, `dummy_ring_deleted` and `guard_ring_deleted`, are caught by `make check-rules` in the full sign-off run.
+In the extracted `cdac_array`, each group's bottom plate has about 5% of its capacitance again to its own top plate, and at most 2.5 fF to the other side's top plate. The top plates have 49 fF (TP) and 41 fF (TN) to VSS and 75 fF between them, which is well inside the 8% of the array that the plan allows for Cp. Both faults of the own rules, `dummy_ring_deleted` and `guard_ring_deleted`, are caught by `make check-rules` in the full sign-off run, and `msb_off_centroid` by the linearity bench (below).
+
+## Linearity of the extracted array
+
+The `linearity` bench of `signoff/frontend.toml` runs `vibrix.linearity_bench` once for each corner and mismatch sample, on the netlist that signoff extracts from `cdac_array`. Each run drives TP, then TN, with a 1 MHz AC source in ngspice, holds every other port at 0 V, and reads the current of each port. The currents give the capacitance of every group's bottom net to TP and to TN, and of TP and TN to VSS and to each other. The sample's mismatch acts in that simulation, so the bench never reads a capacitor from the netlist text. The run folder keeps the deck, its log and the table `capacitance.csv`.
+
+`vibrix.linearity` feeds those capacitances to the SAR loop of the sizing code. It solves TP and TN together with their coupling, and takes the code as the signed sum of the steps less 1 where the eleventh comparison finds TP < TN. A ramp from -1.02 to +1.02 times VR_P / 2 gives the width of every integer code. The LSB is the mean width of the codes that lie wholly inside the ramp, and DNL and INL are taken against it, INL from end point to end point.
+
+| Figure | Meaning |
+|---|---|
+| dnl_lsb | largest \|DNL\| of any code, a missing code counting -1 |
+| inl_lsb | largest \|INL\| of any code |
+| lsb_v | the LSB, V |
+| range_lsb | the input, in LSB, beyond which the lowest or the highest code holds |
+| full_scale_lsb | VR_P / 2 in LSB |
+| missing_codes | codes of the input range from -VR_P / 2 to +VR_P / 2 that no input gives |
+| top_parasitic_pct | the larger top plate's capacitance to everything but its own groups, in % of those groups |
+| dnl_code, inl_code | the code of the largest \|DNL\| and \|INL\| |
+
+You run one sample by hand with `.venv/bin/python -m vibrix.linearity_bench --header H --netlist N --dir D`, and a corner with `signoff sim signoff/frontend.toml linearity --corner tt`.
+
+The table gives the 40 samples of each corner of `signoff run signoff/frontend.toml -v` on this release. Every sample has every code, and its range of 639.0 LSB covers the full scale.
+
+| Corner | DNL, mean | DNL, sigma | DNL, mean + 3 sigma | INL, mean | INL, sigma | INL, mean + 3 sigma | LSB, mV | Full scale, LSB | Cp, % |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.270 | 0.029 | 0.358 | 0.394 | 0.045 | 0.529 | 0.4671 | 588.7 | 2.28 |
+| ss_hot | 0.236 | 0.029 | 0.322 | 0.332 | 0.044 | 0.465 | 0.4695 | 585.7 | 1.94 |
+| ff_cold | 0.313 | 0.030 | 0.402 | 0.462 | 0.046 | 0.601 | 0.4641 | 592.6 | 2.70 |
+
+About 0.2 LSB of DNL is there before any mismatch. The bottom-plate tracks and buses add a nearly fixed capacitance of each group to its own top plate, so the small groups carry more per Cu than the MSB, and codes -384, -1, 0 and 128 come out narrow. The design review lists this as finding L1.
+
+The worst code of the first tt sample was also worked by hand from its capacitance table, which `tests/fixtures/linearity/` keeps. Code -384 lies between the third comparison and the last, so its width is the B5 step less the B4, B2, B1 and B0 steps and the three DS steps that follow. Each step is the plate's swing times its gain from the closed-form inverse of the two top-plate nodes. The hand calculation gives a DNL of -0.2383 LSB, and the bench printed 0.238325. `test_worst_code_of_a_measured_sample_by_hand` repeats it.
+
+### The msb_off_centroid fault
+
+`tests/faults/msb_off_centroid.patch` swaps one PL_B6 unit with the first inner dummy slot, off its point-symmetric place, and draws it at half its area. The kit's model then gives that unit 52% of its capacitance. In the full sign-off run, `spec:dnl` fails under it at 1.026 LSB (mean plus three sigma at ss_hot), so the fault is caught. Code 0 goes missing in most samples and keeps a sliver of width in the rest. On the same patch, `pytest tests/test_placement.py` fails `test_every_centroid_is_the_array_centre` for the full array and `test_pairs_stay_on_one_side`, which catch the move.
 
 `doc/ci_time.rst` lists the time of each step of `.ci/run`, and `doc/design_review.rst` keeps the design review.
 
@@ -95,7 +132,7 @@ In the extracted `cdac_array`, each group's bottom plate has about 5% of its cap
 
 | Path | Contents |
 |---|---|
-| vibrix/ | the package: spec, kit layers, drawing helpers, placement, primitives, cells, schematics, sizing and rules |
+| vibrix/ | the package: spec, kit layers, drawing helpers, placement, primitives, cells, schematics, sizing, reference charge, rules and the linearity bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ holds inputs written here and tests/faults/ the planted faults |
 | benches/ | ngspice decks: studies and scratch benches outside sign-off |
