@@ -67,29 +67,12 @@ def buffer(spec):
 
 def components(dac, state):
     """Return each group of joined plates of a switch state with the one reference it is tied to, or None"""
-    parent = list(range(len(dac.plates)))
-
-    def root(node):
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
-    # Join the plates that averaging switches connect
-    ties = {}
-    for first, second in state:
-        if isinstance(second, str):
-            ties.setdefault(dac.index[first], set()).add(second)
-        else:
-            parent[root(dac.index[first])] = root(dac.index[second])
-    groups = {}
-    for number in range(len(dac.plates)):
-        groups.setdefault(root(number), []).append(number)
+    groups, ties, _ = dac._components(state)
 
     # Refuse a group that two references drive at once
     result = []
-    for members in groups.values():
-        names = set().union(*(ties.get(number, set()) for number in members))
+    for members in groups:
+        names = {name for number in members for name in ties[number]}
         if len(names) > 1:
             plates = ", ".join("_".join(dac.plates[number]) for number in members)
             raise ReferenceChargeError(f"plates {plates} are tied to {', '.join(sorted(names))} at once")
