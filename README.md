@@ -124,7 +124,7 @@ The worst code of the first tt sample was also worked by hand from its capacitan
 
 ### The msb_off_centroid fault
 
-`tests/faults/msb_off_centroid.patch` swaps one PL_B6 unit with the first inner dummy slot, off its point-symmetric place, and draws it at half its area. The kit's model then gives that unit 52% of its capacitance. In the full sign-off run, `spec:dnl` fails under it at 1.026 LSB (mean plus three sigma at ss_hot), so the fault is caught. Code 0 goes missing in most samples and keeps a sliver of width in the rest. On the same patch, `pytest tests/test_placement.py` fails `test_every_centroid_is_the_array_centre` for the full array and `test_pairs_stay_on_one_side`, which catch the move.
+`tests/faults/msb_off_centroid.patch` swaps one PL_B6 unit with the first inner dummy slot, off its point-symmetric place, and draws it at half its area. The kit's model then gives that unit 52% of its capacitance. In the full sign-off run, `spec:dnl` fails under it at 1.026 LSB (mean plus three sigma at ss_hot), so the fault is caught. Code 0 goes missing in most samples and keeps a sliver of width in the rest. A missing code prints exactly 1, so if every sample of a corner lost it, signoff would refuse the row as not measured instead of failing it. On the same patch, `pytest tests/test_placement.py` fails `test_every_centroid_is_the_array_centre` for the full array and `test_pairs_stay_on_one_side`, which catch the move.
 
 `doc/ci_time.rst` lists the time of each step of `.ci/run`, and `doc/design_review.rst` keeps the design review.
 
