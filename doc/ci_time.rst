@@ -6,22 +6,37 @@ CI must end within 60 minutes on a 2-core machine. This page gives the measured 
 Steps of .ci/run
 ----------------
 
-The figures come from two runs of ``bash .ci/run`` on a clean clone of this release. The first ran on all 8 cores of this machine. The second ran under ``taskset -c 0,1`` on 2 cores, with an empty HOME and the locked files beside the clone. Install, build and the test step come from the lines that ``.ci/run`` prints. The unit tests come from pytest, and DRC, LVS, extraction and faults from the lines of ``signoff run``. The test step holds the unit tests, ``make check-rules`` and the whole sign-off run.
+The figures come from two runs of ``bash .ci/run`` on a clean clone of this release. The first ran on all 8 cores of this machine. The second ran under ``taskset -c 0,1`` on 2 cores, with an empty HOME and the locked files beside the clone. Install, build and the test step come from the lines that ``.ci/run`` prints. The unit tests come from pytest, and DRC, LVS, extraction, the specification rows and faults from the lines of ``signoff run``. The test step holds the unit tests, ``make check-rules`` and the whole sign-off run.
 
-=======================  ==========  ==========
-Step                     8 cores, s  2 cores, s
-=======================  ==========  ==========
-Install (venv and pip)   12          15
-Build (sizing, GDS,      2           3
-schematics)
-Unit tests               9.3         9.7
-DRC                      6           8
-LVS                      1           2
-Extraction               1           2
-Faults                   9           11
-Whole test step          27          32
-Whole run                42          50
-=======================  ==========  ==========
+=======================================  ==========  ==========
+Step                                     8 cores, s  2 cores, s
+=======================================  ==========  ==========
+Install (venv and pip)                   11          11
+Build (sizing, GDS, schematics)          5           4
+Unit tests                               20.7        19.6
+DRC                                      7           6
+LVS                                      1           2
+Extraction                               1           2
+Specification rows (linearity bench)     13          42
+Faults                                   51          99
+Whole test step                          91          166
+Whole run                                107         181
+=======================================  ==========  ==========
+
+The faults take longest because each one copies the project and builds it again, and ``msb_off_centroid`` also extracts the array and runs the linearity bench at every corner and sample.
+
+Linearity bench
+---------------
+
+The linearity bench runs one ngspice deck for each of 40 samples at each of three corners. Each deck loads the kit's models and the extracted array and makes two AC runs at one frequency. The table gives the time of ``signoff sim signoff/frontend.toml linearity --corner NAME`` under ``taskset -c 0,1`` on this release, which includes the extraction of ``cdac_array``.
+
+=======  ===================
+Corner   40 samples, 2 cores
+=======  ===================
+tt       15.1 s
+ss_hot   14.1 s
+ff_cold  13.3 s
+=======  ===================
 
 Transient of the extracted array
 --------------------------------
