@@ -88,13 +88,8 @@ def code_intervals(dac, gains, low=-math.inf, high=math.inf):
     if not low < high:
         raise LinearityError(f"an input range from {low} to {high} is empty")
 
-    # Split each prefix's interval at its comparison, the lower half first
-    lows, highs = np.array([low]), np.array([high])
-    for table in dac.slot_levels():
-        flips = -(table @ gains)
-        lows = np.stack([lows, np.maximum(lows, flips)], axis=1).reshape(-1)
-        highs = np.stack([np.minimum(highs, flips), highs], axis=1).reshape(-1)
-    return lows, highs
+    lows, highs = dac.intervals(dac.gain_thresholds(gains), low, high)
+    return lows[0], highs[0]
 
 
 def code_widths(dac, gains, low, high):

@@ -419,8 +419,25 @@ class Dac:
 
     def thresholds(self, capacitances, parasitic):
         """Return, by depth, the input TP - TN at which each comparison of each prefix flips"""
-        gains = self._gains(capacitances, parasitic)
+        return self.gain_thresholds(self._gains(capacitances, parasitic))
+
+    def gain_thresholds(self, gains):
+        """Return, by depth, the flipping inputs of each array for its gains d(TP - TN)/d(plate voltage)"""
+        gains = np.atleast_2d(gains)
         return [-(gains @ table.T) for table in self.slot_levels()]
+
+    @staticmethod
+    def intervals(thresholds, low=-np.inf, high=np.inf):
+        """Return the input interval of every decision path of each array inside low to high, leaves in binary order"""
+        runs = thresholds[0].shape[0]
+        lows = np.full((runs, 1), low)
+        highs = np.full((runs, 1), high)
+
+        # Split the input interval of each prefix at its comparison, the lower half first
+        for table in thresholds:
+            lows = np.stack([lows, np.maximum(lows, table)], axis=2).reshape(runs, -1)
+            highs = np.stack([np.minimum(highs, table), highs], axis=2).reshape(runs, -1)
+        return lows, highs
 
     def leaf_codes(self):
         """Return the output code of every path of decisions, eleven bits with the first one highest"""
@@ -445,15 +462,8 @@ class Dac:
 
     def code_widths(self, capacitances, parasitic):
         """Return the width in volts of every inner code of each array, with the lowest code first"""
-        thresholds = self.thresholds(capacitances, parasitic)
-        runs = thresholds[0].shape[0]
-        low = np.full((runs, 1), -np.inf)
-        high = np.full((runs, 1), np.inf)
-
-        # Split the input interval of each prefix at its comparison
-        for table in thresholds:
-            low = np.stack([low, np.maximum(low, table)], axis=2).reshape(runs, -1)
-            high = np.stack([np.minimum(high, table), high], axis=2).reshape(runs, -1)
+        low, high = self.intervals(self.thresholds(capacitances, parasitic))
+        runs = low.shape[0]
 
         # Sum the pieces of every code, leaving out the two unbounded end codes
         codes = self.leaf_codes()
