@@ -6,6 +6,7 @@ import pytest
 
 from vibrix import cells, kit, netlists, spec as specs
 from vibrix.cells import CELLS
+from vibrix.draw import GRID_UM, Drawing
 from vibrix.guard import guard_ring
 from vibrix.netlists import array_nets
 
@@ -18,7 +19,7 @@ def layer_name(polygon):
 
 
 @pytest.mark.parametrize("name", list(CELLS))
-def test_every_shape_keeps_half_its_spacing_inside_the_box(name):
+def test_every_shape_keeps_its_keep_out_inside_the_box(name):
     drawing = CELLS[name](specs.default)
     x0, y0, x1, y1 = drawing.box
     print(f"{name}: box {drawing.box}")
@@ -26,7 +27,7 @@ def test_every_shape_keeps_half_its_spacing_inside_the_box(name):
         layer = layer_name(polygon)
         if layer in ("boundary", "mark"):
             continue
-        margin = kit.SPACING.get(layer, 0) / 2
+        margin = kit.margin(layer)
         (px0, py0), (px1, py1) = polygon.bounding_box()
         assert px0 >= x0 + margin - 1e-6 and py0 >= y0 + margin - 1e-6, (layer, polygon.bounding_box())
         assert px1 <= x1 - margin + 1e-6 and py1 <= y1 - margin + 1e-6, (layer, polygon.bounding_box())
@@ -55,3 +56,17 @@ def test_bad_spec_stops_before_anything_is_written(tmp_path):
         print(f"{tool.__name__}: refusing {bad.name}")
         assert tool.main(["--spec", str(bad), "--out", str(folder)]) == 2
         assert not folder.exists()
+
+
+@pytest.mark.parametrize("width", [1.0, 1.005, 1.01, 1.015])
+def test_cuts_stay_on_the_grid_and_keep_their_size(width):
+    drawing = Drawing("cuts")
+    count = drawing.cuts("licon", 0.0, 0.0, width, 0.6, enclosure=0.2)
+    size = kit.CUT["licon"]
+    print(f"{width} um side: {count} cuts")
+    for polygon in drawing.cell.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        for value in (x0, y0, x1, y1):
+            assert abs(value / GRID_UM - round(value / GRID_UM)) < 1e-6, value
+        assert x1 - x0 == pytest.approx(size) and y1 - y0 == pytest.approx(size)
+        assert x0 >= 0.2 - 1e-9 and x1 <= width - 0.2 + 1e-9

@@ -11,6 +11,9 @@ from vibrix import kit, spec as specs
 from vibrix.draw import Drawing
 from vibrix.guard import guard_ring
 from vibrix.mim import mim_array, mim_unit
+from vibrix.mos import mos_mirror, mos_pair
+from vibrix.mosaic import mosaic
+from vibrix.resistor import res_string
 
 # Guarded device of the guard-ring test cells: one 3 um MIM unit
 RING_TEST_UNIT = 3.0
@@ -76,12 +79,26 @@ def guard_ring_cell(kind):
     return drawing
 
 
+def mos_test_cell(spec, name):
+    """Draw a test cell of the MOS pair or mirror with the spec's changes for it"""
+    draw = mos_pair if name.startswith("mos_pair") else mos_mirror
+    return draw(spec.with_changes(specs.MOS_TEST_CELLS[name]), name)
+
+
 CELLS = {
     "cdac_array": lambda spec: cdac_array(spec)[0],
     "mim_array_small": lambda spec: mim_array_small(spec)[0],
     "guard_ring_sub": lambda spec: guard_ring_cell("sub"),
     "guard_ring_nwell": lambda spec: guard_ring_cell("nwell"),
+    "mos_pair_nfet": lambda spec: mos_test_cell(spec, "mos_pair_nfet")[0],
+    "mos_pair_pfet": lambda spec: mos_test_cell(spec, "mos_pair_pfet")[0],
+    "mos_mirror_nfet": lambda spec: mos_test_cell(spec, "mos_mirror_nfet")[0],
+    "mos_mirror_pfet": lambda spec: mos_test_cell(spec, "mos_mirror_pfet")[0],
+    "res_string_ref": lambda spec: res_string(spec, name="res_string_ref")[0],
 }
+
+# Abut every primitive with every other, drawn from the cells above
+CELLS["abutment_mosaic"] = lambda spec: mosaic(spec, CELLS)[0]
 
 
 def write(drawing, path):

@@ -42,7 +42,9 @@ class Drawing:
             count = int((room - size) // pitch + 1 + 1e-9)
             if count < 1:
                 raise ValueError(f"{self.cell.name}: no room for a {layer} cut in {high - low:.3f} um")
-            start = low + enclosure + (room - size - (count - 1) * pitch) / 2
+            # Split the slack on the grid so that every cut keeps its size
+            slack = room - size - (count - 1) * pitch
+            start = low + enclosure + math.floor(slack / 2 / GRID_UM + 1e-6) * GRID_UM
             spans.append([start + k * pitch for k in range(count)])
         for x in spans[0]:
             for y in spans[1]:
@@ -78,14 +80,14 @@ class Drawing:
                 max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
 
     def abutment_box(self):
-        """Return the outline that keeps half of each layer's spacing inside it"""
+        """Return the outline that keeps each layer's keep-out inside it"""
         box = None
-        for layer, spacing in kit.SPACING.items():
+        for layer in kit.LAYERS:
             extent = self.layer_box(layer)
-            if extent is None:
+            if extent is None or layer in ("boundary", "mark"):
                 continue
-            grown = (extent[0] - spacing / 2, extent[1] - spacing / 2,
-                     extent[2] + spacing / 2, extent[3] + spacing / 2)
+            keep = kit.margin(layer)
+            grown = (extent[0] - keep, extent[1] - keep, extent[2] + keep, extent[3] + keep)
             box = grown if box is None else (min(box[0], grown[0]), min(box[1], grown[1]),
                                              max(box[2], grown[2]), max(box[3], grown[3]))
         if box is None:

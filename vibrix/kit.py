@@ -6,6 +6,7 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "polyres": (66, 13),
     "licon": (66, 44),
     "li1": (67, 20),
     "mcon": (67, 44),
@@ -19,6 +20,8 @@ LAYERS = {
     "via4": (71, 44),
     "met5": (72, 20),
     "capm": (89, 44),
+    "rpm": (86, 20),
+    "npc": (95, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "boundary": (235, 4),
@@ -39,7 +42,11 @@ LABELS = {
 # Least spacing of each layer to itself, um
 SPACING = {
     "nwell": 1.27,
+    "diff": 0.27,
     "tap": 0.27,
+    "poly": 0.21,
+    "rpm": 0.84,
+    "npc": 0.27,
     "licon": 0.17,
     "li1": 0.17,
     "mcon": 0.19,
@@ -55,6 +62,36 @@ SPACING = {
     "psdm": 0.38,
 }
 
+# Least spacing between two different layers, um, for shapes of two abutting cells
+CROSS_SPACING = {
+    ("nwell", "diff"): 0.34,
+    ("nwell", "tap"): 0.13,
+    ("diff", "tap"): 0.13,
+    ("poly", "diff"): 0.075,
+    ("poly", "tap"): 0.055,
+    ("rpm", "nsdm"): 0.2,
+    # Keep the resistor's rules from the rpm edge, which lies 0.2 um outside its poly
+    ("rpm", "poly"): 0.28,
+    ("rpm", "diff"): 0.325,
+    ("rpm", "tap"): 0.325,
+}
+
+
+
+def margin(layer):
+    """Keep-out of a layer inside an abutment box, um
+
+    Half of the layer's own spacing, raised where a rule to another layer needs
+    more than the other layer keeps on its side.
+    """
+    keep = SPACING.get(layer, 0.0) / 2
+    for (first, second), spacing in CROSS_SPACING.items():
+        if layer in (first, second):
+            other = second if layer == first else first
+            keep = max(keep, spacing - SPACING.get(other, 0.0) / 2)
+    return keep
+
+
 # Cut sizes, um
 CUT = {"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via2": 0.2, "via3": 0.2}
 
@@ -66,3 +103,11 @@ RING_KINDS = {
 
 # Device names of the kit
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# MOS devices of the kit: least drawn finger, implant, well, guard ring kind and rail
+MOS = {
+    "sky130_fd_pr__nfet_01v8": {"least_w_um": 0.42, "least_l_um": 0.15, "implant": "nsdm",
+                                "well": None, "ring": "sub", "rail": "VSS"},
+    "sky130_fd_pr__pfet_01v8": {"least_w_um": 0.42, "least_l_um": 0.15, "implant": "psdm",
+                                "well": "nwell", "ring": "nwell", "rail": "VDD"},
+}

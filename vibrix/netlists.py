@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from vibrix import spec as specs
+from vibrix import kit, mosaic, spec as specs
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -49,14 +49,122 @@ def ring_schematic(spec, name, net):
             f".subckt {name} A B {net}\nXC A B {MIM} w={unit:g} l={unit:g}\n.ends {name}\n")
 
 
+def string_schematic(spec, name):
+    """Write the res_high_po string, one instance per unit and per end dummy
+
+    Node k has k units below it. Each unit's l is its drawn POLYRES length and its
+    substrate terminal is VSS.
+    """
+    string = spec["string"]
+    units = string["units"]
+    width = string["unit_width_um"]
+    length = string["unit_length_um"]
+    model = "sky130_fd_pr__res_high_po_" + f"{width:.2f}".replace(".", "p")
+    names = {0: "VSS", units: "VR_P", string["vr_ad_tap"]: "VR_AD", string["vr_cm_tap"]: "VR_CM"}
+    nodes = [names.get(k, f"N{k}") for k in range(units + 1)]
+    lines = [f"* {name}: {units} res_high_po units of {width:g} by {length:g} um and two end dummies",
+             f".subckt {name} VR_P VR_AD VR_CM VSS"]
+    for k in range(units):
+        lines.append(f"XR{k} {nodes[k + 1]} {nodes[k]} VSS {model} l={length:g}")
+    for k in range(2):
+        lines.append(f"XD{k} VSS VSS VSS {model} l={length:g}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def pair_schematic(spec, name):
+    """Write the interdigitated pair, one kit instance per drawn finger
+
+    The row ends in drains of A, and beyond each end lies a dummy with its gate
+    and outer diffusion on the rail, so the dummy next to each end is a device
+    from DA to the rail. Any further dummies have every terminal on the rail and
+    are left out, as LVS drops them.
+    """
+    pair = spec["pair"]
+    device = pair["device"]
+    rail = kit.MOS[device]["rail"]
+    size = f"w={pair['finger_w_um']:g} l={pair['finger_l_um']:g}"
+    lines = [f"* {name}: {pair['fingers']} fingers each of A and B, and the two dummies beside them",
+             f".subckt {name} DA DB GA GB S {rail}"]
+    for side in ("A", "B"):
+        for k in range(pair["fingers"]):
+            lines.append(f"XM{side}{k} D{side} G{side} S {rail} {device} {size}")
+    for k in range(2):
+        lines.append(f"XMD{k} DA {rail} {rail} {rail} {device} {size}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def mirror_schematic(spec, name):
+    """Write the current mirror, one kit instance per drawn finger
+
+    The reference is diode-connected on IN and output k carries ratio k times
+    its fingers. The row's ends are sources on the rail, so every dummy has all
+    its terminals on the rail and is left out, as LVS drops it.
+    """
+    mirror = spec["mirror"]
+    device = mirror["device"]
+    rail = kit.MOS[device]["rail"]
+    size = f"w={mirror['finger_w_um']:g} l={mirror['finger_l_um']:g}"
+    reference = mirror["reference_fingers"]
+    outputs = [f"OUT{k + 1}" for k in range(len(mirror["ratios"]))]
+    ratios = ":".join(["1"] + [f"{ratio:g}" for ratio in mirror["ratios"]])
+    lines = [f"* {name}: a {ratios} mirror of {reference} reference fingers",
+             f".subckt {name} IN {' '.join(outputs)} {rail}"]
+    for k in range(reference):
+        lines.append(f"XMR{k} IN IN {rail} {rail} {device} {size}")
+    for output, ratio in zip(outputs, mirror["ratios"]):
+        for k in range(reference * ratio):
+            lines.append(f"XM{output}_{k} {output} IN {rail} {rail} {device} {size}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def subcircuit_ports(text, name):
+    """Return the port list of one subcircuit of a schematic text"""
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise ValueError(f"schematic of {name} has no .subckt {name}")
+
+
+def mosaic_schematic(texts, name="abutment_mosaic"):
+    """Write the mosaic as one instance of each primitive's schematic per place
+
+    Nets keep the mosaic's names: the substrate net is shared and every other
+    net takes the place's prefix. The primitives' subcircuits follow the top.
+    """
+    instances = []
+    nets = set()
+    for prefix, primitive, _ in mosaic.places(mosaic.PRIMITIVES):
+        wired = [mosaic.net_name(prefix, port) for port in subcircuit_ports(texts[primitive], primitive)]
+        nets.update(wired)
+        instances.append(f"X{prefix} {' '.join(wired)} {primitive}")
+    ports = sorted(nets)
+    lines = [f"* {name}: {len(instances)} placed primitives",
+             f".subckt {name} {' '.join(ports)}", *instances, f".ends {name}"]
+    used = [texts[primitive] for primitive in mosaic.PRIMITIVES]
+    return "\n".join(lines) + "\n" + "".join(used)
+
+
 def schematics(spec):
     """Return every cell's schematic text by name"""
-    return {
+    texts = {
         "cdac_array": array_schematic(spec, "cdac_array"),
         "mim_array_small": array_schematic(spec.with_changes(specs.SMALL_ARRAY), "mim_array_small"),
         "guard_ring_sub": ring_schematic(spec, "guard_ring_sub", "VSS"),
         "guard_ring_nwell": ring_schematic(spec, "guard_ring_nwell", "VDD"),
+        "mos_pair_nfet": pair_schematic(spec.with_changes(specs.MOS_TEST_CELLS["mos_pair_nfet"]), "mos_pair_nfet"),
+        "mos_pair_pfet": pair_schematic(spec.with_changes(specs.MOS_TEST_CELLS["mos_pair_pfet"]), "mos_pair_pfet"),
+        "mos_mirror_nfet": mirror_schematic(spec.with_changes(specs.MOS_TEST_CELLS["mos_mirror_nfet"]),
+                                            "mos_mirror_nfet"),
+        "mos_mirror_pfet": mirror_schematic(spec.with_changes(specs.MOS_TEST_CELLS["mos_mirror_pfet"]),
+                                            "mos_mirror_pfet"),
+        "res_string_ref": string_schematic(spec, "res_string_ref"),
     }
+    texts["abutment_mosaic"] = mosaic_schematic(texts)
+    return texts
 
 
 def main(argv=None):
@@ -73,7 +181,8 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     for name, text in schematics(spec).items():
         (out / f"{name}.spice").write_text(text)
-        print(f"netlists: {name}: {text.count(chr(10)) - 3} devices")
+        instances = sum(1 for line in text.splitlines() if line.startswith("X"))
+        print(f"netlists: {name}: {instances} instances")
     return 0
 
 

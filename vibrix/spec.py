@@ -6,12 +6,18 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from vibrix import kit
+from vibrix.mos import OrderError, finger_order
+
 # Kit facts that bound the spec
 GRID_UM = 0.005
 CAPM_MIN_WIDTH_UM = 1.0
 CAPM_BOTTOM_ENCLOSURE_UM = 0.14
 CAPM_TO_OTHER_MET3_UM = 1.34
 TAB_DEPTH_UM = 0.32
+RES_HIGH_PO_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
+# Magic reads a res_high_po body 0.16 um shorter than its l and needs it 0.35 um long (P+ poly.1a)
+RES_HIGH_PO_LEAST_LENGTH_UM = 0.51
 
 # Default spec of the front end
 DEFAULT = {
@@ -57,15 +63,41 @@ DEFAULT = {
         "vr_cm_tap": 4,
         "sheet_ohm": 325.0,
         "total_ohm": 11000.0,
+        "unit_width_um": 2.85,
+        "unit_length_um": 10.815,
     },
     "buffer": {
         "output_ohm": 40.0,
         "decoupling_pf": 150.0,
     },
+    "pair": {
+        "device": "sky130_fd_pr__nfet_01v8",
+        "finger_w_um": 2.0,
+        "finger_l_um": 1.0,
+        "fingers": 8,
+        "dummies": 1,
+    },
+    "mirror": {
+        "device": "sky130_fd_pr__nfet_01v8",
+        "finger_w_um": 2.0,
+        "finger_l_um": 2.0,
+        "reference_fingers": 2,
+        "ratios": [4],
+        "dummies": 1,
+    },
 }
 
 # Changes that give the small test array: three groups per segment in a 4 by 8 grid
 SMALL_ARRAY = {"array": {"weights": {"B1": 2, "B0": 1, "B0r": 1}, "redundant": "B0r", "rows": 4, "columns": 8}}
+
+# Changes that give the test cells of the MOS pair and mirror: each device, and a 1:2 pfet mirror
+# The pfet pair takes larger fingers for the same offset, since the kit's pfet threshold varies 1.7 times as much.
+MOS_TEST_CELLS = {
+    "mos_pair_nfet": {"pair": {"device": "sky130_fd_pr__nfet_01v8"}},
+    "mos_pair_pfet": {"pair": {"device": "sky130_fd_pr__pfet_01v8", "finger_w_um": 4.0, "finger_l_um": 2.0}},
+    "mos_mirror_nfet": {"mirror": {"device": "sky130_fd_pr__nfet_01v8"}},
+    "mos_mirror_pfet": {"mirror": {"device": "sky130_fd_pr__pfet_01v8", "ratios": [2]}},
+}
 
 
 class SpecError(ValueError):
@@ -259,10 +291,79 @@ def _check_string(data):
     _positive(data, "string.sheet_ohm")
     _positive(data, "string.total_ohm")
 
+    # Hold each tap at the fraction of VR_P that its reference asks for
+    vr_p = data["references"]["vr_p"]
+    for field, reference in (("string.vr_ad_tap", "vr_ad"), ("string.vr_cm_tap", "vr_cm")):
+        tap = data["string"][field.split(".")[1]]
+        wanted = data["references"][reference] / vr_p
+        if abs(tap / units - wanted) > 1e-9:
+            raise SpecError(field, f"tap {tap} of {units} units gives {tap / units:g} of VR_P, "
+                            f"but references.{reference} is {wanted:g} of VR_P")
+
+    # Check the unit against the kit's res_high_po models
+    width = _positive(data, "string.unit_width_um")
+    least = RES_HIGH_PO_WIDTHS_UM[0]
+    if width < least - 1e-9:
+        raise SpecError("string.unit_width_um", f"{width} um is below the kit's least res_high_po width of {least} um")
+    if not any(abs(width - model) < 1e-9 for model in RES_HIGH_PO_WIDTHS_UM):
+        widths = ", ".join(f"{model}" for model in RES_HIGH_PO_WIDTHS_UM)
+        raise SpecError("string.unit_width_um", f"{width} um is no res_high_po model width ({widths} um)")
+    length = _positive(data, "string.unit_length_um")
+    _on_grid(length, "string.unit_length_um")
+    least = RES_HIGH_PO_LEAST_LENGTH_UM
+    if length < least - 1e-9:
+        raise SpecError("string.unit_length_um", f"{length} um is below the kit's least res_high_po length of {least} um")
+
 
 def _check_buffer(data):
     _positive(data, "buffer.output_ohm")
     _positive(data, "buffer.decoupling_pf")
+
+
+def _check_fingers(data, section):
+    device = data[section]["device"]
+    if not isinstance(device, str) or device not in kit.MOS:
+        known = ", ".join(kit.MOS)
+        raise SpecError(f"{section}.device", f"'{device}' is not a MOS device of the kit ({known})")
+    for key, least in (("finger_w_um", kit.MOS[device]["least_w_um"]), ("finger_l_um", kit.MOS[device]["least_l_um"])):
+        field = f"{section}.{key}"
+        value = _positive(data, field)
+        _on_grid(value, field)
+        if value < least - 1e-9:
+            raise SpecError(field, f"{value} um is below the kit's least {device} finger of {least} um")
+    _integer(data, f"{section}.dummies")
+
+
+def _check_pair(data):
+    _check_fingers(data, "pair")
+    fingers = _integer(data, "pair.fingers")
+    try:
+        finger_order({"A": fingers, "B": fingers}, "drain")
+    except OrderError as error:
+        raise SpecError("pair.fingers", f"{fingers} fingers per device: {error}") from None
+
+
+def _check_mirror(data):
+    _check_fingers(data, "mirror")
+    reference = _integer(data, "mirror.reference_fingers")
+    ratios = data["mirror"]["ratios"]
+    if not isinstance(ratios, list) or not ratios:
+        raise SpecError("mirror.ratios", "expected a list of output to reference ratios")
+    for ratio in ratios:
+        if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
+            raise SpecError("mirror.ratios", f"each ratio must be a whole number of 1 or more, got {ratio!r}")
+
+    # Refuse a reference that drain-sharing pairs cannot make
+    try:
+        finger_order({"IN": reference}, "source")
+    except OrderError as error:
+        raise SpecError("mirror.reference_fingers", f"{reference} fingers: {error}") from None
+    counts = {"IN": reference}
+    counts.update({f"OUT{k + 1}": reference * ratio for k, ratio in enumerate(ratios)})
+    try:
+        finger_order(counts, "source")
+    except OrderError as error:
+        raise SpecError("mirror.ratios", f"ratios {ratios} of {reference} reference fingers: {error}") from None
 
 
 def _check(data):
@@ -294,6 +395,8 @@ def _check(data):
     _check_references(data)
     _check_string(data)
     _check_buffer(data)
+    _check_pair(data)
+    _check_mirror(data)
 
 
 def make(changes=None, base=None):

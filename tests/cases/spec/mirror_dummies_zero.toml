@@ -1,0 +1,4 @@
+# A mirror without its end dummies
+# field: mirror.dummies
+[mirror]
+dummies = 0

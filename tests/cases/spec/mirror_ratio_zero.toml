@@ -1,0 +1,4 @@
+# An output of no fingers
+# field: mirror.ratios
+[mirror]
+ratios = [0]

@@ -1,0 +1,4 @@
+# A mirror without outputs
+# field: mirror.ratios
+[mirror]
+ratios = []

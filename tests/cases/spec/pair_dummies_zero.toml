@@ -1,0 +1,4 @@
+# A pair without its end dummies
+# field: pair.dummies
+[pair]
+dummies = 0

@@ -1,0 +1,4 @@
+# A pair without fingers
+# field: pair.fingers
+[pair]
+fingers = 0
