@@ -155,3 +155,38 @@ Finding of the linearity bench
      - moderate
      - None yet, because the row holds at every corner. Shielded routing of the bottom-plate tracks, or track lengths in proportion to each group's weight, would take most of the 0.1 LSB margin back.
      - The linearity bench at three corners (``spec:dnl``).
+
+Findings of the primitives
+--------------------------
+
+These rows come from drawing the string, the pair, the mirror and the abutment mosaic, and from their benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - The abutment box kept half of each layer's own spacing, and only for the layers of the spacing table, which held no diffusion, poly or resistor layers. A rule between two layers, such as n-well to n diffusion or the precision resistor to diffusion, was kept only by chance.
+     - moderate
+     - Every drawn layer counts, and each keeps a keep-out that is half its own spacing, raised where a rule to another layer needs more than the two halves give.
+     - ``test_every_cross_rule_is_kept_by_the_two_margins``, ``test_every_shape_keeps_its_keep_out_inside_the_box``; DRC of ``abutment_mosaic``, which catches the planted fault ``abutment_box_tight``.
+   * - P2
+     - A row of cuts whose side held an odd number of 5 nm steps was centred half a step off the grid, and the snap then drew one cut 0.175 um wide. The string's first guard ring failed licon and contact size rules in KLayout for this.
+     - moderate
+     - The cut row splits its slack on the grid, so every cut keeps its size and the low side keeps its enclosure.
+     - ``test_cuts_stay_on_the_grid_and_keep_their_size``; DRC of ``res_string_ref``.
+   * - P3
+     - The first sizes of the pair and mirror missed the bounds of their goals on the extracted cells at 40 samples: the nfet pair (four fingers of 2.0/0.5 um) reached -11.0 mV, the pfet pair 12.4 mV, and the 1:4 and 1:2 mirrors (2.0/1.0 um) -5.35% and 5.46%. Four reference fingers at the same length left the nfet mirror's sigma at 1.98%, because the wider device ran at a higher gm / Id.
+     - moderate
+     - The pair has eight fingers a device of 2.0/1.0 um (nfet) and 4.0/2.0 um (pfet), and the mirrors have 2.0/2.0 um fingers, which lowers gm / Id as well as the threshold spread. Mean plus and minus three sigma now lie within -3.7 and 3.5 mV, and -3.1% and 2.9%.
+     - The mismatch bench and its four goals in the full sign-off run; ``tests/test_pelgrom.py`` against the hand calculation.
+   * - P4
+     - Over 40 mismatch samples at tt the string's taps spread beyond the 0.2% of the corner goals: VR_AD / VR_P from 0.6226 to 0.6273 and VR_CM / VR_P from 0.4976 to 0.5026 at mean plus and minus three sigma.
+     - minor
+     - None. The DS steps depend on VR_AD - VR_CM against VR_P / 8, whose three sigma spread over the same samples is 1.5%, or 0.06 LSB on the 4 LSB step. In 30-sample scratch runs of the bench, a wider unit of 5.73 um halved the spread at 2.6 times the area and still missed 0.2% on VR_CM.
+     - The stretch rows ``string_vr_ad_mismatch`` and ``string_vr_cm_mismatch`` of ``signoff sim signoff/frontend.toml res_taps --corner tt --samples 40``, which print the miss.

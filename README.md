@@ -2,7 +2,7 @@
 
 vibrix is a Python package that draws SKY130 layout primitives with gdstk, and the differential SAR front end that is built from them: the sampling switches, the charge-redistribution DAC with its switch drivers, and the reference buffer of a 10-bit converter at 20 MS/s and 1.8 V. The DAC uses bitwise charge averaging (BCA-SS) and double settling against VR_AD (DS-SS) as the reference paper describes them in Sections III.A and III.B. You describe a design in a Python spec, `make` turns it into layout and schematics, and `signoff run signoff/frontend.toml` judges the result against the specification in `signoff/frontend.limits.toml`.
 
-This release holds the first central cell, the capacitor array of the CDAC, with the primitives it is built from, and the linearity bench that holds the extracted array to the dnl and inl rows. The sampling switch, the drivers, the reference buffer and the other benches come later and stand in `signoff/pending`.
+This release holds the first central cell, the capacitor array of the CDAC, with the primitives it is built from, and the linearity bench that holds the extracted array to the dnl and inl rows. It also holds the primitives that the reference buffer and the switch drivers will be built from: the res_high_po string with its taps, the interdigitated MOS pair and the current mirror, each with a bench of its own, and a mosaic cell that abuts every primitive with every other. The sampling switch, the drivers, the reference buffer and the other benches come later and stand in `signoff/pending`.
 
 ## Getting started
 
@@ -47,6 +47,12 @@ Every port is labelled in the top cell.
 | `mim_array_small` | a 4 by 8 array of three groups per segment (B1, B0 and a redundant B0r) with its own dummy ring and substrate guard ring | TP, TN, VSS and 12 group nets |
 | `guard_ring_sub` | a p+ substrate ring around one MIM unit | A, B, VSS |
 | `guard_ring_nwell` | an n+ ring in n-well around one MIM unit | A, B, VDD |
+| `res_string_ref` | the plan's string of eight res_high_po units of 2.85 by 10.815 um from VR_P to VSS, taps five and four units up, a dummy unit at each end on VSS, in a p+ substrate ring | VR_P, VR_AD, VR_CM, VSS |
+| `mos_pair_nfet` | an nfet_01v8 pair, eight fingers of 2.0/1.0 um each in the order ABBAABBAABBAABBA, a dummy finger at each end, in a p+ substrate ring | DA, DB, GA, GB, S, VSS |
+| `mos_pair_pfet` | the same pair of pfet_01v8 with fingers of 4.0/2.0 um, in an n+ ring whose n-well holds the devices | DA, DB, GA, GB, S, VDD |
+| `mos_mirror_nfet` | a 1:4 nfet_01v8 mirror of 2.0/2.0 um fingers, the two reference fingers at the centre (OOOORROOOO), in a p+ substrate ring | IN, OUT1, VSS |
+| `mos_mirror_pfet` | a 1:2 pfet_01v8 mirror of the same fingers (OORROO) in an n+ ring | IN, OUT1, VDD |
+| `abutment_mosaic` | every primitive's test cell beside every other, in both orders, along each side of its abutment box | VSS, and each place's nets with the place's prefix, such as R12_VR_AD |
 
 ## Primitives
 
@@ -54,8 +60,15 @@ Every port is labelled in the top cell.
 |---|---|---|
 | `vibrix.mim.mim_array(spec)` | cap_mim_m3_1 units in named groups, each point-symmetric about the array centre, with a complete ring of dummies on VSS | the drawing (cell, ports and abutment box), the centroid of every group and the placement |
 | `vibrix.guard.guard_ring(kind, box)` | a closed p+ ring (`"sub"`) or an n+ ring in n-well (`"nwell"`) around a box, with li1 and met1 over the whole ring | the drawing with the ring's port |
+| `vibrix.resistor.res_string(spec)` | res_high_po units of one model width side by side, joined head to head on met1 in a serpentine, with a dummy unit at each end and a substrate guard ring | the drawing and the tap list (node, the units on either side, its place and its port) |
+| `vibrix.mos.mos_pair(spec)` | two nfet_01v8 or pfet_01v8 devices with interleaved fingers on one shared diffusion in common-centroid order, a dummy finger at each end with its gate on the rail, and a guard ring of the device's kind | the drawing and the centroid of each device |
+| `vibrix.mos.mos_mirror(spec)` | a reference and one or more outputs at whole ratios, in drain-sharing finger pairs placed mirror-symmetric about the row's centre, with dummies and a guard ring | the drawing and the centroid of every device |
 
-Each primitive closes its drawing with an abutment box on the kit's boundary layer. The box keeps half of each layer's spacing clear inside its edge, so two boxes that touch meet every spacing rule.
+Each primitive closes its drawing with an abutment box on the kit's boundary layer. The box keeps a keep-out of each layer clear inside its edge, so two boxes that touch meet every spacing rule. The keep-out is half the layer's own spacing, raised where a rule between two layers (`kit.CROSS_SPACING`, such as n-well to n diffusion or the precision resistor to diffusion) needs more than the two halves give.
+
+The pair's contacts alternate drain and source along the row, and each drain between two fingers joins two fingers of one device, so the order ABBA puts drains of A at both ends. The mirror's fingers come in pairs that share a drain, with sources at both ends on the rail. `vibrix.mos.finger_order` refuses a finger count that cannot share diffusion this way or has no common centroid.
+
+The mosaic cell `abutment_mosaic` places the test cells of the MIM array, both guard rings, the string, both pairs and both mirrors in a row and again in a column. The order is a walk that puts every ordered pair of primitives side by side once, the same primitive twice included, so each primitive meets every other on its left and right and above and below. The primitives' ground nets are one net, VSS, because they all tap the substrate. The planted fault `abutment_box_tight` halves every keep-out, and the mosaic's DRC catches it.
 
 ## The spec
 
@@ -67,6 +80,16 @@ pitch_um = 4.9
 ```
 
 and `make SPEC=my_changes.toml`. The spec is checked before anything is drawn or written, and a bad one is refused with a message that names the field. The checks refuse a size that is negative, zero or off the 5 nm grid, a unit below the kit's capm width of 1.0 um, weights that are not a binary series plus one redundant group, a grid or pitch too small for the units, an unknown key and a wrong type. `tests/cases/spec/` holds one case of each.
+
+The sections `[string]`, `[pair]` and `[mirror]` describe the new primitives.
+
+| Section | Fields |
+|---|---|
+| `[string]` | number of units, the VR_AD and VR_CM taps (units from VSS), sheet and total resistance, unit width (a res_high_po model width) and unit length |
+| `[pair]` | kit device, finger width and length, fingers per device, dummy fingers at each end |
+| `[mirror]` | kit device, finger width and length, reference fingers, a list of whole output ratios, dummy fingers at each end |
+
+The checks also refuse a string width that is no model width or a length below 0.51 um, taps that do not give the fractions of VR_P that `[references]` asks for, a device the kit does not have, a finger below the kit's 0.42 um width or 0.15 um length, and finger counts that leave no common centroid. The default unit length of 10.815 um gives 11 kohm at tt by the kit's own model of res_high_po, head resistance included.
 
 ## Sizing before drawing
 
@@ -80,7 +103,7 @@ Extraction cannot see a missing dummy ring or guard ring, because neither change
 
 ## Results
 
-The figures below come from `signoff run signoff/frontend.toml --only drc,lvs,pex -v` on the default spec.
+The figures below come from `signoff run signoff/frontend.toml -v` on the default spec of this release.
 
 | Cell | DRC | LVS | Area, um2 | Wiring, fF |
 |---|---|---|---|---|
@@ -88,6 +111,14 @@ The figures below come from `signoff run signoff/frontend.toml --only drc,lvs,pe
 | mim_array_small | clean | 60 devices, 15 ports match | 2275 | 166 |
 | guard_ring_sub | clean | 1 device, 3 ports match | 113 | 1.9 |
 | guard_ring_nwell | clean | 1 device, 3 ports match | 135 | 13.1 |
+| res_string_ref | clean | 10 devices, 4 ports match | 935 | 13.9 |
+| mos_pair_nfet | clean | 18 devices, 6 ports match | 224 | 23.2 |
+| mos_pair_pfet | clean | 18 devices, 6 ports match | 520 | 102.4 |
+| mos_mirror_nfet | clean | 10 devices, 3 ports match | 215 | 13.2 |
+| mos_mirror_pfet | clean | 6 devices, 3 ports match | 183 | 27.4 |
+| abutment_mosaic | clean | 2104 devices, 637 ports match | | |
+
+The pair's dummies share a drain contact with A, so its schematic holds them as off devices from DA to the rail. The mirrors' dummies have every terminal on the rail, so LVS drops them. The mosaic's area is the bounding box of a row and a column and means nothing, so the table leaves it out.
 
 In the extracted `cdac_array`, each group's bottom plate has about 5% of its capacitance again to its own top plate, and at most 2.5 fF to the other side's top plate. The top plates have 49 fF (TP) and 41 fF (TN) to VSS and 75 fF between them, which is well inside the 8% of the array that the plan allows for Cp. Both faults of the own rules, `dummy_ring_deleted` and `guard_ring_deleted`, are caught by `make check-rules` in the full sign-off run, and `msb_off_centroid` by the linearity bench (below).
 
@@ -126,6 +157,54 @@ The worst code of the first tt sample was also worked by hand from its capacitan
 
 `tests/faults/msb_off_centroid.patch` swaps one PL_B6 unit with the first inner dummy slot, off its point-symmetric place, and draws it at half its area. The kit's model then gives that unit 52% of its capacitance. In the full sign-off run, `spec:dnl` fails under it at 1.026 LSB (mean plus three sigma at ss_hot), so the fault is caught. Code 0 goes missing in most samples and keeps a sliver of width in the rest. A missing code prints exactly 1, so if every sample of a corner lost it, signoff would refuse the row as not measured instead of failing it. On the same patch, `pytest tests/test_placement.py` fails `test_every_centroid_is_the_array_centre` for the full array and `test_pairs_stay_on_one_side`, which catch the move.
 
+## Benches of the primitives
+
+signoff's LVS does not judge the string's ratios or the devices' matching, so two benches of `signoff/frontend.toml` measure them on the extracted cells. Their figures are held by `[[goal]]` entries. Each goal reads an own stretch row of `signoff/frontend.toml`, which picks the worst corner or the worse tail of the samples, because signoff keeps a bench's figure only where a row names it.
+
+### Tap ratios of the string
+
+`benches/res_taps.sp` holds VR_P of `res_string_ref` at 0.55 V from its own source and prints the figures below. The deck has no VDD, which the rows give as their reason.
+
+| Figure | Meaning |
+|---|---|
+| vr_ad_ratio, vr_cm_ratio | VR_AD / VR_P and VR_CM / VR_P |
+| vr_ad_error_pct, vr_cm_error_pct | \|ratio / (5/8) - 1\| and \|ratio / (4/8) - 1\|, in % |
+| resistance_ohm | VR_P to VSS |
+
+The goals hold both errors to 0.2% and the resistance between 9180 and 13170 ohm. Those bounds are the kit's corner spread of the spec's 11 kohm. At ss_hot the kit takes the sheet resistance 45 ohm high, the heads 12.5% high and the body 11 nm wider, and 125 C adds 6.0% through the body's temperature coefficients, which gives +19.7%. At ff_cold the same terms give -16.5%.
+
+| Corner | Resistance, ohm | Hand calculation, ohm | VR_AD / VR_P | VR_CM / VR_P |
+|---|---|---|---|---|
+| tt | 11000.5 | 11000.48 | 0.625 | 0.5 |
+| ss_hot | 13165.9 | 13165.94 | 0.625 | 0.5 |
+| ff_cold | 9187.03 | 9187.03 | 0.625 | 0.5 |
+
+The simulated figures come from `signoff run signoff/frontend.toml -v` on this release, and the hand calculation from `vibrix.resistor.spec_figures`, which applies the kit's model of res_high_po (head and body terms, corner shifts and temperature coefficients) to the drawn lengths. `tests/test_resistor.py` compares it with an ngspice run of the schematic, and draws a string with one unit 1 um longer, extracts it with `signoff extract` and checks that the ratios move to 0.628843 and 0.505124 as the calculation says.
+
+Without mismatch the ratios are exact, so the 0.2% goals say only that the units are drawn equal. Over 40 mismatch samples at tt the ratios spread further, and the stretch rows `string_vr_ad_mismatch` and `string_vr_cm_mismatch` print them as misses of the same 0.2%.
+
+| Figure | Mean - 3 sigma | Mean + 3 sigma | 0.2% band |
+|---|---|---|---|
+| VR_AD / VR_P | 0.62260 | 0.62733 | 0.62375 to 0.62625 |
+| VR_CM / VR_P | 0.49756 | 0.50263 | 0.499 to 0.501 |
+
+These come from `signoff sim signoff/frontend.toml res_taps --corner tt --samples 40`. The design review weighs them (finding P2).
+
+### Mismatch of the pair and the mirror
+
+`benches/mismatch.sp` instantiates all four MOS test cells at tt with 40 fixed-seed mismatch samples. Each pair carries 10 uA a side from a 20 uA tail, with its drains held at half the supply. The nfet pair's gates sit at 1.1 V and the pfet pair's at VR_CM. A DC sweep of GA against GB finds the difference at which the drain currents are equal. Each mirror takes 25 uA at IN, which gives the follower's 100 uA through the 1:4 nfet mirror, and a copy of the IN voltage holds OUT1.
+
+| Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Hand sigma | Goal |
+|---|---|---|---|---|---|---|
+| pair_offset_mv, mV | -0.07 | 1.19 | -3.64 | 3.50 | 1.40 | -5 to 5 |
+| pfet_pair_offset_mv, mV | -0.22 | 1.13 | -3.61 | 3.18 | 1.04 | -5 to 5 |
+| mirror_error_pct, % | -0.10 | 0.99 | -3.06 | 2.87 | 0.87 | -5 to 5 |
+| pfet_mirror_error_pct, % | -0.13 | 0.87 | -2.75 | 2.49 | 0.78 | -5 to 5 |
+
+The tails come from `signoff run signoff/frontend.toml -v` on this release. The hand sigma comes from `python -m vibrix.pelgrom`, which reads the kit's threshold mismatch of each device and its size factor from the model files (3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8, divided by the root of each finger's area), and the mirror's gm / Id from a tt operating point. The kit varies only the threshold, so the pair's offset does not depend on its bias. `tests/test_pelgrom.py` runs the deck at 40 seeds and holds each sigma within 0.7 to 1.5 times the hand figure.
+
+The goals come from the plan's reference buffer. The gain stage's offset moves VR_P, which sits 50 mV below the 0.6 V that a plain nfet switch passes, and 5 mV keeps a tenth of that margin. The mirror feeds the follower's 100 uA, and 5% of it is well inside the current row's margin over the plan's estimate of 235 uA.
+
 `doc/ci_time.rst` lists the time of each step of `.ci/run`, and `doc/design_review.rst` keeps the design review.
 
 ## Layout of the repository
@@ -135,5 +214,5 @@ The worst code of the first tt sample was also worked by hand from its capacitan
 | vibrix/ | the package: spec, kit layers, drawing helpers, placement, primitives, cells, schematics, sizing, reference charge, rules and the linearity bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ holds inputs written here and tests/faults/ the planted faults |
-| benches/ | ngspice decks: studies and scratch benches outside sign-off |
+| benches/ | ngspice decks: the primitives' benches, and studies and scratch benches outside sign-off |
 | doc/ | the sizing report, the design review, CI times and studies |
