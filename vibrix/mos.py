@@ -320,14 +320,8 @@ def _guard(drawing, row, rail, placed, ring_width):
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()
     drawing.mark(layers["ring"], (x0, y0, x1, y1))
 
-    # Size the ring's hole in whole 10 nm steps
-    # The ring centres its cuts on each side, and an odd number of 5 nm steps
-    # would put them half a grid step off, where snapping changes their width.
-    step = 2 * GRID_UM
-    across = math.ceil((x1 - x0 + 2 * RING_CLEARANCE) / step - 1e-6) * step
-    up = math.ceil((y1 - y0 + 2 * RING_CLEARANCE) / step - 1e-6) * step
-    inner = (round(x0 - RING_CLEARANCE, 3), round(y0 - RING_CLEARANCE, 3),
-             round(x0 - RING_CLEARANCE + across, 3), round(y0 - RING_CLEARANCE + up, 3))
+    # Ring the row at its clearance
+    inner = (x0 - RING_CLEARANCE, y0 - RING_CLEARANCE, x1 + RING_CLEARANCE, y1 + RING_CLEARANCE)
     guard_ring(layers["ring"], inner, width=ring_width, net=rail, drawing=drawing)
     middle = ring_width / 2
 

@@ -113,7 +113,7 @@ The figures below come from `signoff run signoff/frontend.toml -v` on the defaul
 | guard_ring_nwell | clean | 1 device, 3 ports match | 135 | 13.1 |
 | res_string_ref | clean | 10 devices, 4 ports match | 935 | 13.9 |
 | mos_pair_nfet | clean | 18 devices, 6 ports match | 224 | 23.2 |
-| mos_pair_pfet | clean | 18 devices, 6 ports match | 520 | 102.4 |
+| mos_pair_pfet | clean | 18 devices, 6 ports match | 519 | 102.4 |
 | mos_mirror_nfet | clean | 10 devices, 3 ports match | 215 | 13.2 |
 | mos_mirror_pfet | clean | 6 devices, 3 ports match | 183 | 27.4 |
 | abutment_mosaic | clean | 2104 devices, 637 ports match | | |
@@ -211,7 +211,7 @@ The goals come from the plan's reference buffer. The gain stage's offset moves V
 
 | Path | Contents |
 |---|---|
-| vibrix/ | the package: spec, kit layers, drawing helpers, placement, primitives, cells, schematics, sizing, reference charge, rules and the linearity bench |
+| vibrix/ | the package: spec, kit layers, drawing helpers, placement, primitives, the abutment mosaic, cells, schematics, sizing, reference charge, rules, the linearity bench and the Pelgrom hand calculation |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ holds inputs written here and tests/faults/ the planted faults |
 | benches/ | ngspice decks: the primitives' benches, and studies and scratch benches outside sign-off |
