@@ -159,7 +159,7 @@ The worst code of the first tt sample was also worked by hand from its capacitan
 
 ## Benches of the primitives
 
-signoff's LVS does not judge the string's ratios or the devices' matching, so two benches of `signoff/frontend.toml` measure them on the extracted cells. Their figures are held by `[[goal]]` entries. Each goal reads an own stretch row of `signoff/frontend.toml`, which picks the worst corner or the worse tail of the samples, because signoff keeps a bench's figure only where a row names it.
+signoff's LVS does not judge the string's ratios or the devices' matching, so two benches of `signoff/frontend.toml` measure them on the extracted cells. LVS does compare the merged length of the units between two ports within 1%, although `signoff help drawn` says that resistor bodies are not compared. In scratch runs of `signoff run --only lvs`, a string with its top unit drawn 1 um longer failed LVS (L = 33.445 um in the layout against 32.445 um), and one 0.1 um longer passed. Their figures are held by `[[goal]]` entries. Each goal reads an own stretch row of `signoff/frontend.toml`, which picks the worst corner or the worse tail of the samples, because signoff keeps a bench's figure only where a row names it.
 
 ### Tap ratios of the string
 
