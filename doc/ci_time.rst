@@ -6,29 +6,42 @@ CI must end within 60 minutes on a 2-core machine. This page gives the measured 
 Steps of .ci/run
 ----------------
 
-The figures come from two runs of ``bash .ci/run`` on a clean clone of this release. The first ran on all 8 cores of this machine. The second ran under ``taskset -c 0,1`` on 2 cores, with an empty HOME and the locked files beside the clone. Install, build and the test step come from the lines that ``.ci/run`` prints. The unit tests come from pytest, and DRC, LVS, extraction, the specification rows and faults from the lines of ``signoff run``. The test step holds the unit tests, ``make check-rules`` and the whole sign-off run.
+The figures come from two runs of ``bash .ci/run`` on a clean clone of this release, before this page was last edited. The first ran on all 8 cores of this machine. The second ran under ``taskset -c 0,1`` on 2 cores, with an empty HOME and the locked files beside the clone. Install, build and the test step come from the lines that ``.ci/run`` prints. The unit tests come from pytest, and DRC, LVS, extraction, the specification rows and faults from the lines of ``signoff run``. The test step holds the unit tests, ``make check-rules`` and the whole sign-off run.
 
 =======================================  ==========  ==========
 Step                                     8 cores, s  2 cores, s
 =======================================  ==========  ==========
-Install (venv and pip)                   11          11
-Build (sizing, GDS, schematics)          5           4
-Unit tests                               20.7        19.6
-DRC                                      7           6
-LVS                                      1           2
-Extraction                               1           2
-Specification rows (linearity bench)     13          42
-Faults                                   51          99
-Whole test step                          91          166
-Whole run                                107         181
+Install (venv and pip)                   11          12
+Build (sizing, GDS, schematics)          6           5
+Unit tests                               42.8        60.9
+DRC                                      18          20
+LVS                                      10          23
+Extraction                               9           22
+Specification rows (all benches)         32          113
+Faults                                   55          116
+Whole test step                          140         301
+Whole run                                157         318
 =======================================  ==========  ==========
 
-The faults take longest because each one copies the project and builds it again, and ``msb_off_centroid`` also extracts the array and runs the linearity bench at every corner and sample.
+DRC, LVS and extraction cover ten cells, among them the string, the four MOS test cells and ``abutment_mosaic``, whose 164 places hold 2104 devices, the most of any cell. The specification rows hold the linearity bench and the two benches of the primitives. The faults take longest because each one copies the project and builds it again, and ``msb_off_centroid`` also extracts the array and runs the linearity bench at every corner and sample. Of the unit tests, the Monte Carlo of ``tests/test_pelgrom.py`` takes about 15 s on 8 cores.
+
+Benches of the primitives
+-------------------------
+
+The table gives the time of ``signoff sim signoff/frontend.toml BENCH`` under ``taskset -c 2,3`` on this release, which includes the extraction of the cells that the bench instantiates.
+
+============================  ===========================
+Run                           2 cores, s
+============================  ===========================
+res_taps, tt, 40 samples      5.4
+res_taps, ss_hot              4.5
+mismatch, tt, 40 samples      51.2
+============================  ===========================
 
 Linearity bench
 ---------------
 
-The linearity bench runs one ngspice deck for each of 40 samples at each of three corners. Each deck loads the kit's models and the extracted array and makes two AC runs at one frequency. The table gives the time of ``signoff sim signoff/frontend.toml linearity --corner NAME`` under ``taskset -c 0,1`` on this release, which includes the extraction of ``cdac_array``.
+The linearity bench runs one ngspice deck for each of 40 samples at each of three corners. Each deck loads the kit's models and the extracted array and makes two AC runs at one frequency. The table gives the time of ``signoff sim signoff/frontend.toml linearity --corner NAME`` under ``taskset -c 0,1`` on the release that added the bench, which includes the extraction of ``cdac_array``. They were not measured again for this release.
 
 =======  ===================
 Corner   40 samples, 2 cores
