@@ -14,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from vibrix import spec as specs
+from vibrix.linearity_bench import FAILED
 
 # Kit devices that this calculation reads
 DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
@@ -35,11 +36,6 @@ SUPPLY_V = 1.8
 # Random functions of the kit's expressions, and the absolute Gaussian draw that this reader takes
 RANDOM = re.compile(r"\b(a?gauss|a?unif|limit)\s*\(", re.I)
 DRAW = re.compile(r"\bagauss\s*\(\s*([^,()]+),\s*([^,()]+),\s*([^,()]+)\)", re.I)
-
-# Lines of an ngspice log that void a run
-FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
-                    r"unable to open|could not find|no such|undefined (parameter|subcircuit)|unknown subckt|"
-                    r"too (few|many) parameters", re.I | re.M)
 
 
 class PelgromError(ValueError):
