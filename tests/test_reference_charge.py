@@ -103,7 +103,9 @@ def test_msb_slot_error_matches_its_charge(results):
     bca = results["corrected"]
     msb = bca["slots"][0].charges[:, :, REFERENCE["VR_P"]]
     assert np.abs(msb[:, 1]).max() < 1e-21
-    expected = -msb[:, 0] / 150e-12 * math.exp(-2.1 / 6)
+    capacitance = SPEC["buffer"]["decoupling_pf"] * 1e-12
+    tau = SPEC["buffer"]["output_ohm"] * capacitance
+    expected = -msb[:, 0] / capacitance * math.exp(-2.1e-9 / tau)
     assert bca["errors"][1] == pytest.approx(expected, rel=1e-12)
 
 
@@ -178,7 +180,7 @@ def test_ratio_of_the_default(results, figures):
     assert figures["ratio"] == pytest.approx(worst["corrected"]["magnitude"] / worst["conventional"]["magnitude"])
     assert figures["ratio_doubled"] == pytest.approx(worst["corrected"]["magnitude"] / worst["doubled"]["magnitude"])
     assert figures["halved"] is (figures["ratio"] <= 0.5)
-    assert figures["tau"] == pytest.approx(6e-9)
+    assert figures["tau"] == pytest.approx(SPEC["buffer"]["output_ohm"] * SPEC["buffer"]["decoupling_pf"] * 1e-12)
 
     # Find every worst on a pair of mirrored paths
     for name, found in worst.items():

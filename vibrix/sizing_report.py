@@ -2,9 +2,10 @@
 
 import argparse
 import sys
+from dataclasses import replace
 from pathlib import Path
 
-from vibrix import reference_charge, sizing
+from vibrix import reference_charge, reference_study, sizing, supply
 from vibrix import spec as specs
 
 COMMAND = "python -m vibrix.sizing_report"
@@ -31,6 +32,16 @@ def compute(spec, runs=sizing.RUNS, seed=sizing.SEED):
 
     progress("charge through every reference on every path, and the VR_P error that it leaves")
     charge = reference_charge.ripple_figures(spec)
+
+    progress("every reference over two conversions, on a grid of VR_P drives and on the spec's drive")
+    charge_tree = reference_study.tree(spec)
+    drive = reference_study.drive_of(spec)
+    references = {history: reference_study.study(spec, drive, charge_tree=charge_tree, history=history)
+                  for history in ("two", "long")}
+    first_order = reference_study.study(spec, replace(drive, inductance=0.0), charge_tree=charge_tree)
+    grid = reference_study.grid(spec, base=replace(drive, inductance=0.0), charge_tree=charge_tree)
+    string_ua = spec["references"]["vr_p"] / spec["string"]["total_ohm"] * 1e6
+    current = supply.budget(spec, charge_tree, {"string": string_ua})
 
     progress("range of the steps against the input")
     span = sizing.range_figures(spec)
@@ -96,6 +107,17 @@ def compute(spec, runs=sizing.RUNS, seed=sizing.SEED):
         for reference, amount in charge["msb"][name].items():
             figures[f"msb_charge_{name}_{reference.lower()}_fc"] = settled(amount * 1e15)
             figures[f"msb_charge_{name}_{reference.lower()}_cu_vr_p"] = settled(amount / charge["unit_charge"])
+    for history, result in references.items():
+        figures[f"reference_worst_{history}_lsb"] = result["total"]["magnitude"]
+        figures[f"reference_worst_{history}_slot"] = result["total"]["slot"]
+        for name, found in result["by_reference"].items():
+            figures[f"reference_worst_{history}_{name.lower()}_lsb"] = found["magnitude"]
+    figures["reference_peak_source_ua"] = first_order["peaks"]["conversion"]["source"] * 1e6
+    figures["reference_peak_sink_ua"] = first_order["peaks"]["conversion"]["sink"] * 1e6
+    figures["reference_reset_peak_source_ua"] = first_order["peaks"]["reset"]["source"] * 1e6
+    figures["decoupling_area_mm2"] = reference_study.decoupling_area_mm2(drive)
+    for name, value in current["currents"].items():
+        figures[f"supply_{name.replace(' ', '_')}_ua"] = value
     for group, size in plan_steps["steps"]:
         figures[f"ds_step_plan_{group.lower()}_lsb"] = size
     for group, size in steps["steps"]:
@@ -111,6 +133,10 @@ def compute(spec, runs=sizing.RUNS, seed=sizing.SEED):
         "budget": budget,
         "charge": charge,
         "plan_steps": plan_steps,
+        "references": references,
+        "grid": grid,
+        "drive": drive,
+        "current": current,
         "runs": runs,
         "seed": seed,
         "fraction": fraction,
@@ -242,6 +268,8 @@ def render(results):
          verdict(f["vr_p_coupling_max"] <= 0.45)),
         ("VR_P error at a slot end", "0.5 mV", f"{f['vr_p_error_budget_mv']:.4f} mV",
          verdict(f["vr_p_error_budget_mv"] >= 0.5)),
+        ("Error of VR_P, VR_CM and VR_AD together, second of two conversions", "0.15 LSB or less",
+         f"{f['reference_worst_two_lsb']:.3f} LSB", verdict(reference_study.holds(f["reference_worst_two_lsb"]))),
         ("Sum of the ten steps", "639 LSB", f"{f['dac_steps_lsb']:.2f} LSB", verdict(abs(f["dac_steps_lsb"] - 639) < 1e-6)),
         ("Largest covered Cp", "12.5%", f"{f['largest_parasitic_pct']:.3f}%",
          verdict(f["largest_parasitic_pct"] >= 12.5 - 1e-6)),
@@ -327,7 +355,7 @@ def render(results):
     text.append(table(("Reference", "BCA-SS, Cu VR_P", "BCA-SS, fC", "Conventional, Cu VR_P", "Conventional, fC"),
                       rows) + "\n")
     text.append(
-        "The VR_P buffer is taken as an ideal source behind an output resistance R, with a decoupling "
+        "The VR_P buffer is taken as an ideal source behind the spec's output resistance R alone, with a decoupling "
         "capacitance C on VR_P. Each switch event takes its charge from C at once, and the error recovers "
         "with the time constant R C. The events fall at the plan's times, "
         f"{reference_charge.FIRST_PHASE_S * 1e9:g} ns after the decision of each "
@@ -356,6 +384,8 @@ def render(results):
         f"{f['ripple_error_ratio']:.3f}, so the claim {'holds' if charge['halved'] else 'does not hold'} under "
         f"this bookkeeping. The coupling alone gives {f['ripple_ratio']:.3f}, and BCA-SS over the doubled step "
         f"of the reference paper, Section III.A, gives {f['ripple_error_ratio_doubled_step']:.3f}.\n")
+
+    text.extend(render_references(results))
 
     text.append("DAC range\n---------\n")
     text.append(
@@ -420,10 +450,88 @@ def render(results):
     text.append("Limits of this report\n---------------------\n")
     text.append(
         "The figures are DC end states and hold only when every slot settles. The reference charge section "
-        "starts every conversion with VR_P at its nominal value and holds VR_CM and VR_AD ideal, so the "
-        "reset charge, the error left by the previous conversion and the string taps are not in it. Switch "
-        "sizes and the supply current are not part of this report yet.\n")
+        "starts every conversion with VR_P at its nominal value and holds VR_CM and VR_AD ideal, and the "
+        "reference architecture section adds the reset, the previous conversion and the string taps. Both "
+        "take every reference as a linear network, so they leave out slewing, and they hold a real buffer's "
+        "loop only as far as its fitted R and L describe it. Switch sizes are not part of this report yet.\n")
     return "\n".join(text)
+
+
+def render_references(results):
+    """Return the section on all three references over two conversions, and the supply current"""
+    f, drive, grid = results["figures"], results["drive"], results["grid"]
+    two, long = results["references"]["two"], results["references"]["long"]
+    text = ["Reference architecture\n----------------------\n"]
+    text.append(
+        "Here all three references carry the charge of every event. VR_P is an ideal source behind the "
+        "buffer's output resistance R, in series with an inductance L where the spec gives one, with C on its "
+        "node. The string hangs from VR_P to VSS with its own resistors, and VR_AD and VR_CM carry their "
+        "decoupling to VSS and, where the spec gives one, a bridge capacitor between the two taps. A VR_AD "
+        "buffer, where the spec has one, is an ideal source behind its output resistance on the tap. The first "
+        "conversion starts from rest. Then the reset returns every plate to its sampling level and draws its "
+        "charge at the start of the second sampling phase, and the second conversion is judged. Each slot-end "
+        "error of VR_P, VR_CM and VR_AD is multiplied by its coupling, and the sum is expressed in LSB. The "
+        "worst is taken over every slot end of the second conversion, over all 1024 first paths and all second "
+        "paths. The long-run figure repeats the first path without end before the second conversion, which is "
+        "where the slow tap network settles.\n")
+    taps = f"{drive.tap_capacitance[0][1] * 1e12:g} pF from each tap to VSS"
+    if drive.tap_bridge:
+        taps += f" and {drive.tap_bridge * 1e12:g} pF between the taps"
+    buffers = ", ".join(f"{name} buffered behind {ohm:g} ohm" for name, ohm in drive.tap_buffers) or "no tap buffer"
+    reset = (f"a coarse reference that resets the VR_P-side groups and hands them over "
+             f"{drive.handover_s * 1e9:g} ns before the sampling edge with a {drive.coarse_gap_v * 1e3:g} mV gap"
+             if drive.coarse_reset else "the reset on the fine VR_P")
+    series = f" in series with {drive.inductance * 1e9:g} nH" if drive.inductance else ""
+    text.append(
+        f"The spec's drive has R = {drive.resistance:g} ohm{series} and C = {drive.capacitance * 1e12:g} pF on "
+        f"VR_P, a {drive.string_ohm:g} ohm string with {taps}, {buffers}, and {reset}. The references' share of "
+        f"the settling row is {reference_study.share():.2f} LSB, the row less the "
+        f"{reference_study.SWITCH_SHARE_LSB:.2f} LSB of the switches.\n")
+    rows = []
+    for label, result in (("Second of two conversions", two), ("After a long run of the first path", long)):
+        worst = result["total"]
+        parts = [f"{result['by_reference'][name]['magnitude']:.4f}" if name in result["by_reference"] else "ideal"
+                 for name in reference_study.REFERENCES]
+        rows.append((label, f"{worst['magnitude']:.4f}", worst["slot"], f"``{worst['first']}``",
+                     f"``{worst['second']}``", *parts, verdict(reference_study.holds(worst["magnitude"]))))
+    text.append(table(("History", "Worst, LSB", "Slot", "First path", "Second path to the slot", "VR_P alone", "VR_CM alone",
+                       "VR_AD alone", "Holds"), rows) + "\n")
+    text.append(
+        "The model takes each charge from the decoupling at once. With the buffer as R alone, it then asks "
+        "the buffer for the error over R right after each event, and the table gives the largest such "
+        "current of the spec's R and C. A buffer that sources only its quiescent current slews instead. With "
+        "an inductance in series the current cannot jump, which is why such a buffer recovers more slowly.\n")
+    text.append(table(("Figure", "Value"), [
+        ("Peak sourcing current of the VR_P buffer in a conversion", f"{f['reference_peak_source_ua']:.1f} uA"),
+        ("Peak sinking current of the VR_P buffer in a conversion", f"{f['reference_peak_sink_ua']:.1f} uA"),
+        ("Peak sourcing current of the VR_P buffer at reset", f"{f['reference_reset_peak_source_ua']:.1f} uA"),
+    ]) + "\n")
+    text.append(
+        "The grid below takes VR_P's buffer as R alone, keeps every other part of the spec's drive, and sweeps R "
+        "and C on VR_P. Each cell is the "
+        "worst error of all three references together in the second of two conversions, in LSB. The last row "
+        "is the area of all the decoupling of that column, the taps' included, at the densities of the "
+        "decoupling density study. A reference's decoupling to VSS is a pfet under both MIM layers, and where "
+        "the taps have a bridge, the taps' pfets stand alone and both MIM layers above them form the bridge.\n")
+    ohms = sorted({row["ohm"] for row in grid})
+    pfs = sorted({row["pf"] for row in grid})
+    cell = {(row["ohm"], row["pf"]): row for row in grid}
+    rows = [(f"{ohm:g} ohm", *(f"{cell[ohm, pf]['total']:.3f}" for pf in pfs)) for ohm in ohms]
+    rows.append(("Area, mm2", *(f"{cell[ohms[0], pf]['area_mm2']:.4f}" for pf in pfs)))
+    text.append(table(("R", *(f"{pf:g} pF" for pf in pfs)), rows) + "\n")
+    text.append(
+        "The supply current of the front end's own loads is C V f of every gate that turns on in a cycle and "
+        "the charge that the array draws from the references. Each turn-on takes the gate charge of "
+        f"benches/studies/gate_charge.sp, {supply.GATE_CHARGE_FC_PER_UM['driver']:g} fC per um for a driver "
+        f"switch and {supply.GATE_CHARGE_FC_PER_UM['sampling']:g} fC per um for the boosted sampling switch, "
+        f"and its inverter adds {supply.DRIVER_SHARE:.0%} of that. The bootstrapped switch adds its "
+        f"auxiliary loop at {supply.AUXILIARY_SHARE:.0%}. The reference charge counts only what the array "
+        "draws, since what it returns flows to VSS through the buffer's shunt. The string is VR_P over its "
+        "resistance. The buffer's own bias is not part of this report.\n")
+    rows = [(name.capitalize(), f"{value:.1f} uA") for name, value in results["current"]["currents"].items()]
+    rows.append(("Sum", f"{sum(results['current']['currents'].values()):.1f} uA"))
+    text.append(table(("Load", "Mean over every code path"), rows) + "\n")
+    return text
 
 
 def main(argv=None, runs=sizing.RUNS):

@@ -19,6 +19,9 @@ RES_HIGH_PO_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
 # Magic reads a res_high_po body 0.16 um shorter than its l and needs it 0.35 um long (P+ poly.1a)
 RES_HIGH_PO_LEAST_LENGTH_UM = 0.51
 
+# Sampling phase of the plan, section Operating point, ns
+SAMPLING_NS = 20.0
+
 # Default spec of the front end
 DEFAULT = {
     "unit": {
@@ -66,9 +69,17 @@ DEFAULT = {
         "unit_width_um": 2.85,
         "unit_length_um": 10.815,
     },
+    # The reference architecture study's choice: the best buffer's fit at ss_hot and a MIM bridge between the taps
     "buffer": {
-        "output_ohm": 40.0,
+        "output_ohm": 24.2,
+        "inductance_nh": 19.6,
         "decoupling_pf": 150.0,
+        "tap_decoupling_pf": 20.0,
+        "tap_bridge_pf": 25.0,
+        "vr_ad_buffer_ohm": 0.0,
+        "coarse_reset": False,
+        "coarse_gap_mv": 0.0,
+        "handover_ns": 3.0,
     },
     "pair": {
         "device": "sky130_fd_pr__nfet_01v8",
@@ -318,6 +329,19 @@ def _check_string(data):
 def _check_buffer(data):
     _positive(data, "buffer.output_ohm")
     _positive(data, "buffer.decoupling_pf")
+    _positive(data, "buffer.tap_decoupling_pf")
+
+    # Take 0 as no inductance, no bridge between the taps, and a VR_AD tap on the string alone
+    for field, meaning in (("buffer.inductance_nh", "no inductance"), ("buffer.tap_bridge_pf", "no bridge"),
+                           ("buffer.vr_ad_buffer_ohm", "no buffer")):
+        if _number(data, field) < 0:
+            raise SpecError(field, f"must be 0 for {meaning}, or positive")
+    if not isinstance(data["buffer"]["coarse_reset"], bool):
+        raise SpecError("buffer.coarse_reset", f"expected true or false, got {type(data['buffer']['coarse_reset']).__name__}")
+    _number(data, "buffer.coarse_gap_mv")
+    handover = _positive(data, "buffer.handover_ns")
+    if handover >= SAMPLING_NS:
+        raise SpecError("buffer.handover_ns", f"{handover} ns does not fall inside the {SAMPLING_NS} ns sampling phase")
 
 
 def _check_fingers(data, section):

@@ -149,7 +149,7 @@ def run_corner(section, temperature, workdir):
 
     # Run ngspice without any .spiceinit, so that no local setting changes the run
     result = subprocess.run(
-        ["ngspice", "-b", "-n", str(top)], cwd=workdir, capture_output=True, text=True, timeout=300
+        ["ngspice", "-b", "-n", str(top)], cwd=workdir, capture_output=True, text=True
     )
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed at {section} with exit {result.returncode}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
