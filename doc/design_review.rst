@@ -130,13 +130,76 @@ The review of the first capacitor array found two more cases.
    * - 17
      - The sizing report judged the claim that charge averaging halves the ripple by the VR_P coupling alone, which is 1.00 at equal steps. The ripple that reaches the output is the VR_P error times the coupling, and the error comes from the charge that each step moves through VR_P.
      - moderate
-     - The sizing code keeps the charge of VR_P, VR_CM, VR_AD and VSS in every slot of every path, and judges the claim by the VR_P error times the coupling at every slot end, through the first-order buffer of the spec (40 ohm, 150 pF). BCA-SS leaves 0.406 times the worst of conventional steps of equal size, so the claim holds. The coupling ratio (1.00) and the ratio against the doubled step of the reference paper (0.095) stand beside it in the sizing report.
+     - The sizing code keeps the charge of VR_P, VR_CM, VR_AD and VSS in every slot of every path, and judges the claim by the VR_P error times the coupling at every slot end, through the first-order buffer of the spec. At the plan's 40 ohm and 150 pF BCA-SS left 0.406 times the worst of conventional steps of equal size, and at the chosen buffer's 24.2 ohm it leaves 0.444, so the claim holds. Row R2 gives how it depends on the buffer. The coupling ratio (1.00) and the ratio against the doubled step of the reference paper (0.105 at the chosen buffer) stand beside it in the sizing report.
      - ``test_msb_charge_at_no_parasitic_by_hand`` (3.61 Cu VR_P returned against 6.99 drawn), ``test_default_design_halves_the_ripple``; later the ripple bench (``vibrix:stretch:ripple_ratio``).
    * - 18
      - A deleted inner dummy in a corner slot of the 24 by 24 grid left the ring complete, LVS unchanged and the own rules passing, while two signal units lost a neighbour.
      - moderate
      - The dummy ring rule also requires a unit in every lattice slot inside the ring, and names each empty slot.
      - The rule cases ``inner_dummy_deleted`` and ``signal_missing_by_ring``, and ``test_built_array_fails_without_its_corner_dummy`` on the drawn ``cdac_array``.
+
+Findings of the review of the reference
+---------------------------------------
+
+The review of the reference found three more cases before any reference cell was drawn. The reference architecture study covers all three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 19
+     - With the plan's 40 ohm and 150 pF, VR_P alone leaves 0.29 LSB at a slot end over every pair of paths with the previous reset, against the references' 0.15 LSB share of the settling row, and a plain follower needs about 400 uA for 12 ohm at 125 C.
+     - serious
+     - None that holds the share inside the current row. The best buffer found, a flipped follower whose drain drives a mirrored nfet push, takes 171 uA with its bias and leaves 0.29 LSB at ss_hot with 150 pF (0.24 LSB with 200 pF, over the area row). Its output behaves as 24.2 ohm in series with 19.6 nH at ss_hot, and the share needs about 5 nH, which took more than three times the current in the recorded attempts. The spec's ``[buffer]`` section holds this design. Compensating the VR_P charge of the first five steps would hold the share (0.054 LSB at ss_hot by bookkeeping) and is left to a later review of the architecture.
+     - The reference architecture study: the grid of ``vibrix.reference_study``, ``test_grid_point_against_the_switch_level_deck``, ``test_buffer_inductance_by_hand``, and the buffer probe at three corners. The settling bench stays open (``frontend:spec:settling``).
+   * - 20
+     - The reset droop was bounded at the sampling edge, where it cancels, and the reset's 0.70 pC left a probe follower 1 mV low at slot 2 (0.70 LSB).
+     - serious
+     - The figure is the slot-end error of every reference in the second of two conversions, the reset included. A push from VDD sources the reset, so the chosen buffer changes by 0.03 LSB or less with it. A coarse reset reference works only with a replica bias (4.1 to 5.4 mV from VR_P over corners, against -31 to +47 mV with an ideal gate) and is not needed with the push.
+     - ``test_reset_droop_by_hand``, ``test_coarse_reset_leaves_the_handover``; the coarse reset probe and the buffer probe at three corners; later the settling bench over two conversions.
+   * - 21
+     - The bare VR_AD and VR_CM taps, with time constants of 12 and 95 ns and 20 pF each, leave 0.094 LSB at slot 10 (0.101 at ss_hot) with no budget.
+     - moderate
+     - Both MIM layers above the taps' pfets form a 25 pF bridge between VR_AD and VR_CM, whose difference the DS steps read. The taps then leave 0.043 to 0.046 LSB at no extra current and no extra area. Tap followers of 11 to 21 uA made it worse (0.116 LSB) and sub-strings cost 42 to 119 uA.
+     - ``test_tap_time_constants_by_hand``, ``test_bridge_between_the_taps_by_hand``; the tap probe at three corners.
+
+Findings of the reference architecture study
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A buffer taken as its low-frequency resistance alone understates its error by about half. The flipped follower's output rises above a few MHz as an inductance C_x / (gm1 gm_push), and with its 17.1 ohm alone the bookkeeping gave 0.19 LSB where the transistor probe gave 0.33 LSB.
+     - serious
+     - The bookkeeping takes R in series with L, fitted to the buffer's impedance at 1 and 100 MHz, and then lies within about 5% of the transistor probe. The spec's ``[buffer]`` holds both.
+     - ``test_buffer_inductance_by_hand``; the buffer probe's fit against the bookkeeping in the reference architecture study.
+   * - R2
+     - The claim that charge averaging halves the ripple depends on the buffer's speed. Against conventional steps of equal size it gives 0.406 at the plan's 40 ohm and 150 pF, 0.444 at the chosen buffer's 24.2 ohm, and 0.534 at 17.1 ohm, where the claim fails.
+     - moderate
+     - None yet, because the ripple row is a stretch row. The sizing report judges the claim at the spec's buffer.
+     - ``test_default_design_halves_the_ripple``; later the ripple bench at three corners (``vibrix:stretch:ripple_ratio``).
+   * - R3
+     - The array's own 5.0 pF of VR_P-side plates adds to the decoupling during sampling, which the bookkeeping leaves out. The switch-level deck kept 0.172 mV of reset droop at the sampling edge where the bookkeeping kept 0.159 mV.
+     - minor
+     - None. It moves the slot-end figures by less than 4%.
+     - ``test_grid_point_against_the_switch_level_deck``.
+   * - R4
+     - The harness of the probes took a transient that ngspice aborted with "Timestep too small" as valid, because ngspice keeps the points before the abort and exits 0.
+     - moderate
+     - The harness raises on an aborted analysis.
+     - ``tests/test_charge_probe.py`` with the case ``timestep_abort.sp``.
 
 Finding of the linearity bench
 ------------------------------

@@ -1,0 +1,312 @@
+Reference architecture
+======================
+
+The array's bottom plates hang on three references. VR_P comes from a buffer, and the res_high_po string from VR_P to VSS gives VR_AD five units up and VR_CM four units up. Every switch event draws charge from these references or returns charge into them, and whatever error a reference still holds at a slot end reaches TP - TN through its coupling. The plan gives the three references 0.15 LSB of the 0.25 LSB settling row together, and leaves 0.10 LSB to the switches. The buffer, its bias and the string must also fit the 300 uA supply-current row together with the front end's own currents, and the decoupling must fit the 0.05 mm2 area row.
+
+The design review found that the plan's numbers miss that share (its findings 19 to 21). This study finds out which buffer, decoupling, reset source, tap drive and split of the conversion period come closest, first by bookkeeping over every code path and then by probes with the kit's models. No reference cell is drawn here.
+
+The result in short: no candidate holds the 0.15 LSB share inside the current row. The best buffer found within the current row leaves VR_P alone at 0.29 LSB at ss_hot, and the section on the choice gives the design that this study keeps and what would close the gap.
+
+How the errors are counted
+--------------------------
+
+``vibrix.reference_study`` takes the charge that VR_P, VR_CM and VR_AD deliver in every phase of every slot of every code path from the sizing code's bookkeeping, and the charge of the reset that returns each end state to its sampling levels. It runs two conversions. The first starts with every reference at rest, then the reset draws its charge at the start of the second sampling phase, and the second conversion is judged. At every slot end of the second conversion the error of each reference is multiplied by its coupling to TP - TN there, and the sum is expressed in LSB. The worst is taken over all 1024 first paths and every second path. A second figure repeats the first path without end before the judged conversion, which is where the slow tap network settles.
+
+The error at the sampling edge itself cancels, because both sides sample the same plates on VR_P. What counts is how far each reference has moved from its level at that edge by each slot end.
+
+The references form one linear network.
+
+===================== ===================================================================================
+Part                  Model
+===================== ===================================================================================
+VR_P buffer           an ideal source behind R, or behind R in series with L, with the decoupling C
+String                eight equal resistors of the string's resistance from VR_P to VSS
+Taps                  decoupling from VR_AD and VR_CM to VSS, and optionally a bridge capacitor between
+                      the two taps
+Tap buffer            optionally an ideal source behind a resistance on VR_AD
+Coarse reset          optionally, the VR_P-side groups reset from a coarse source, and the fine VR_P
+                      supplies only the handover charge, the plates' capacitance times the coarse gap
+===================== ===================================================================================
+
+Each event takes its charge from the decoupling at once. The model therefore assumes that the buffer delivers the current that the error over R asks right after each event, and the bookkeeping prints that peak current.
+
+You print the grid with::
+
+    .venv/bin/python -m vibrix.reference_study [--taps ideal] [--inductance-nh L]
+
+and write the event files that the probes below read with::
+
+    .venv/bin/python -m vibrix.reference_study --probe-events build/studies/events
+
+The sizing report, section Reference architecture, prints the same grid around the spec's drive and the figures of that drive.
+
+Checks of the bookkeeping
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_reference_study.py`` checks the MSB slot of the second conversion, the reset charge of the path ``++++++++++`` (695.5 fC) and its droop at the next sampling edge, the time constants of the string's taps, the bridge, and the damped ring of a buffer with an inductance, each against a calculation by hand. It also runs a switch-level ngspice deck of the whole array with the same references (``benches/studies/switch_level.py``), with 30 ohm ideal switches and break-before-make edges, and compares every slot end of one pair of paths.
+
+=========================================== ====================== =========== ============
+Case                                        Pair of paths          Bookkeeping Switch-level
+=========================================== ====================== =========== ============
+VR_P behind 40 ohm with 150 pF, worst slot  ``+++++++---`` then    0.2873      0.2862
+                                            ``----------``
+VR_P behind 12 ohm with 150 pF, worst slot  ``----------`` then    0.1472      0.1482
+                                            ``++++++++++``
+Bare string, 20 pF a tap, slot 10           ``++--------`` twice   -0.0935     -0.0913
+=========================================== ====================== =========== ============
+
+The deck keeps 0.172 mV of reset droop at the sampling edge where the bookkeeping keeps 0.159 mV, because the 5.0 pF of plates on VR_P during sampling add to the decoupling. The bookkeeping leaves the array's own capacitance on the references out. The design review's 0.31 LSB for 40 ohm and 150 pF is the figure without the previous reset. With it, both the deck and the bookkeeping give 0.287 LSB.
+
+The grid
+--------
+
+With VR_P behind R alone and ideal taps, the worst VR_P error over every pair of paths is as follows (``python -m vibrix.reference_study --taps ideal``). The last row is the decoupling area of the column, VR_P's 100 to 500 pF plus 20 pF on each tap, as pfets under both MIM layers at the densities of the decoupling density study.
+
+========= ====== ====== ====== ====== ======
+R         100 pF 150 pF 200 pF 300 pF 500 pF
+========= ====== ====== ====== ====== ======
+2 ohm     0.003  0.006  0.007  0.008  0.019
+4 ohm     0.014  0.017  0.029  0.045  0.048
+6 ohm     0.025  0.052  0.067  0.074  0.061
+8 ohm     0.059  0.089  0.098  0.091  0.070
+10 ohm    0.097  0.122  0.121  0.102  0.080
+12 ohm    0.134  0.147  0.137  0.110  0.086
+15 ohm    0.182  0.175  0.153  0.124  0.106
+20 ohm    0.241  0.204  0.174  0.144  0.151
+30 ohm    0.306  0.246  0.216  0.219  0.257
+40 ohm    0.346  0.287  0.283  0.320  0.357
+Area, mm2 0.0127 0.0171 0.0216 0.0305 0.0484
+========= ====== ====== ====== ====== ======
+
+The area row leaves 0.022 mm2 for decoupling once the array, drivers, bootstrap and buffer take the plan's 0.028 mm2, so VR_P can have about 200 pF at most. With that, VR_P alone needs about 8 ohm or less to leave room for the taps. The worst lies at slot 2, where the B3r step draws up to 193 fC from VR_P, or at slot 5, where the charge that the later BCA steps return adds up while the coupling nears 0.515.
+
+The grid hides a cost. At 8 ohm and 200 pF the model asks the buffer for 111 uA of sourcing right after the B3r step and 435 uA right after the reset, and at 6 ohm and 150 pF for 209 uA and 773 uA. A buffer that can source only its quiescent current slews instead.
+
+With the plan's bare string and 20 pF per tap, the taps alone leave 0.094 LSB at slot 10 (0.092 after a long run), so no VR_P drive brings the three together below 0.094.
+
+Probes with the kit's models
+----------------------------
+
+Every probe runs at tt, ss_hot and ff_cold. ``benches/studies/reference_corners.lib`` joins each fet corner with the resistor and capacitor corner of the project's corner, since the kit has no such section. ``benches/studies/charge_probe.py`` turns an event file into current pulses of 0.2 ns on the reference nodes, reads each node at the ten slot ends of the second conversion against its level at t = 0, and multiplies by the couplings of the file. Each ngspice run has one thread. The event files come from the pairs of paths below, written by ``--probe-events``.
+
+======================== ================ ================ ===================================================
+Event file               First path       Second path      Why
+======================== ================ ================ ===================================================
+``worst_40ohm_150pf``    ``++--------``   ``----------``   worst pair of the plan's drive
+``worst_8ohm_200pf``     ``-++-+--+--``   ``----------``   worst pair of a fast first-order drive
+``full_scale_up``        ``----------``   ``++++++++++``   every decision agrees, coupling up to 0.515
+``full_scale_down``      ``++++++++++``   ``----------``   the same with the other sign
+``worst_taps``           ``+---++-++-``   ``-++-++++++``   worst pair of the bare taps
+======================== ================ ================ ===================================================
+
+The probes use ideal capacitors for the decoupling, at the values of the text. Their capacitance at each corner is not the pfet's and the MIM's, which the area figures below take at the worst corner instead.
+
+Coarse reset reference
+~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/studies/coarse_reset.sp`` holds a coarse source VR_PC, an nfet_01v8 follower of four fingers of 20/0.5 um with an nfet sink of eight fingers of 2/2 um. Its gate comes either from an ideal voltage, set at tt so that VR_PC is 0.55 V, or from a replica, a diode-connected 10/0.5 um nfet fed at an eighth of the follower's current with its source on the fine VR_P. ``benches/studies/coarse_probe.py`` resets the 5.0 pF of VR_P-side plates onto VR_PC at the reset, moves them to the fine VR_P at a handover time, and reads the fine VR_P, which here is an ideal source behind R with C. The run is ``coarse_probe.py --events worst_40ohm_150pf.json --full --current-ua 10 20 30``.
+
+=================== =========== ============ ============
+VR_PC - VR_P, mV    tt          ss_hot       ff_cold
+=================== =========== ============ ============
+Replica, 30 uA      +4.43       +4.11        +5.11
+Ideal gate, 30 uA   0           +37.45       -25.64
+=================== =========== ============ ============
+
+With the replica at 30 uA (37 uA with its bias) and the handover 17 ns after the reset, the fine VR_P takes -14 to +18 fC instead of 693 fC, and the reset alone leaves at most 0.023 LSB against 0.056 LSB without the coarse source, behind 40 ohm and 150 pF. The ideal gate misses VR_P by up to 47 mV across corners and puts up to 283 fC on the fine VR_P, which is worse than no coarse source.
+
+Under a first-order fine VR_P the reset barely matters, because the error decays over the 20 ns of sampling. Behind 8 ohm the reset leaves less than 0.001 LSB with or without the coarse source, and the conversion alone sets the worst, 0.097 LSB at slot 2. The coarse source helps a buffer that cannot source the 0.70 pC in time, which is what the plan's probe follower found (0.70 LSB at slot 2).
+
+Tap drive
+~~~~~~~~~
+
+``benches/studies/taps_probe.py`` holds VR_P ideal and hangs the plan's string of eight res_high_po units of 2.85 by 10.815 um from it, one instance a unit. It runs each tap drive on all five event files, over two conversions and after ten conversions of the first path. The table gives the worst of VR_AD and VR_CM together over the five files, with the current that each drive adds to the string's 50 uA. In the DS slots VR_AD and VR_CM couple with equal and opposite signs, so the array reads their difference.
+
+================================================ =========== ====== ====== ======= ==============
+Tap drive                                        Extra       tt     ss_hot ff_cold After ten
+                                                 current, uA                       conversions
+================================================ =========== ====== ====== ======= ==============
+Bare string, 20 pF a tap (the plan)              0           0.094  0.101  0.088   0.099 ss_hot
+Bare string, 40 pF a tap                         0           0.061  0.065  0.057   0.066 ss_hot
+Bare string, 80 pF a tap                         0           0.040  0.042  0.037   0.049 ss_hot
+20 pF a tap and a 25 pF bridge between the taps  0           0.043  0.046  0.040   0.051 ss_hot
+20 pF a tap and a 40 pF bridge                   0           0.034  0.036  0.032   0.045 ss_hot
+Second 11 kohm string on the taps                42 to 60    0.069  0.076  0.064
+Second 5.5 kohm string                           84 to 119   0.058  0.063  0.053
+VR_AD on a flipped follower                      11          0.110  0.104  0.116
+VR_AD and VR_CM on flipped followers             21          0.110  0.104  0.117
+================================================ =========== ====== ====== ======= ==============
+
+The tap followers are built from 1/2 um nfet and 1/4 um pfet units at 8 uA with a replica on the tap. They hold about 500 ohm at 1 MHz, but a charge at ss_hot is still 93% there 2.5 ns later, and the replica puts the taps 1.4 to 2.2 mV off their string levels. Sub-strings cost more current than the row leaves. More decoupling works, and a capacitor between the taps counts twice towards their difference. Two MIM layers between the taps, laid over the taps' own pfets, give the bridge without more area than the pfets take.
+
+The bookkeeping agrees with the probe at tt. It gives 0.0936 for the bare string and 0.0426 with the 25 pF bridge, where the probe gives 0.0943 and 0.0426.
+
+Shorter sampling phase
+~~~~~~~~~~~~~~~~~~~~~~
+
+Tracking to 10 bits takes about 8 time constants of 0.4 ns, so sampling could be shorter than 20 ns and give the slots the time. With the spare 2.5 ns kept, 14 ns of sampling makes each slot 3.05 ns and 10 ns makes it 3.41 ns, with the switch events still 0.4 and 1.9 ns into each slot. A first-order drive gains from this: 8 ohm with 150 pF and a VR_AD buffer of 300 ohm goes from 0.089 LSB at 20 ns of sampling to 0.052 at 12 ns and 0.046 at 8 ns. The transistor buffer does not gain, because its error rings on for longer than a slot, and the shorter sampling leaves the reset less time.
+
+=============================== ============ ============ ============
+fvf_ab with 150 pF, VR_P alone  tt           ss_hot       ff_cold
+=============================== ============ ============ ============
+20 ns of sampling, 2.5 ns slots 0.333        0.333        0.316
+14 ns, 3.05 ns slots            0.363        0.315        0.315
+10 ns, 3.41 ns slots            0.319        0.387        0.313
+=============================== ============ ============ ============
+
+These come from the probe's first version, ``buffer_probe.py --candidates fvf_ab``, on event files written with ``--sampling-ns 14`` and ``--sampling-ns 10``.
+
+VR_P buffer
+~~~~~~~~~~~
+
+``benches/studies/vrp_buffer.sp`` holds the buffers and ``benches/studies/buffer_probe.py`` probes them. In every probe the follower's gate comes from an ideal servo that acts only at DC and stands in for the replica bias, each bias current comes from an ideal source and is counted in the buffer's current, and the plan's string hangs on VR_P. The probe prints the operating point, the output impedance with no decoupling and with 150 and 200 pF, the loop gain and phase margin from Middlebrook's injection at the follower's drain into 100 to 500 pF, a 10 uA load step, and the worst VR_P error over the five event files with the reset. The buffer's current below excludes the string.
+
+Three designs mark the way.
+
+* ``probe_follower`` is the plan's probe, an nfet follower of 20/0.5 um fed with an ideal 100 uA and a shunt of 6/0.5 um. It sinks through the shunt but sources only the shunt's quiescent current, so the reset droops it by several mV.
+* ``fvf_ab`` lets the follower's drain drive a pfet push of eight fingers of 4/0.15 um from VDD, which sources as much as the drain swing asks, while a mirrored nfet sink carries a fixed current.
+* ``fvf_mirror`` drives the push through a current mirror instead: the drain drives a pfet of 6/0.15 um into a 1/0.2 um nfet diode, and a 12:1 nfet push from VDD copies it. This cuts the capacitance of the follower's drain node from 73 fF to 21 fF. A 10 by 10 um pfet capacitor holds the pfet bias, so that the bias line does not copy the drain swing through its overlap.
+
+================================== ======================= ======================= =======================
+Figure, tt / ss_hot / ff_cold      probe_follower          fvf_ab                  fvf_mirror
+================================== ======================= ======================= =======================
+Buffer current, uA                 50 to 58                118.5 / 115.6 / 119.5   170.0 / 165.8 / 171.3
+abs(Z) at 1 MHz, no decoupling     59 / 89 / 48 ohm        17.1 / 24.2 / 14.7 ohm  14.4 / 24.2 / 11.4 ohm
+Inductance of the fit, nH                                  45.1 / 72.1 / 33.1      12.7 / 19.6 / 10.7
+Least phase margin, 100 to 500 pF                          50.6 deg                54.1 deg
+VR_P error, 150 pF, LSB            0.786 / 1.199 / 0.679   0.333 / 0.333 / 0.316   0.268 / 0.287 / 0.242
+VR_P error, 200 pF, LSB                                    0.272 worst             0.215 / 0.237 / 0.209
+VR_P error, 300 pF, LSB            0.728 / 0.980 / 0.633   0.187 / 0.252 / 0.169
+================================== ======================= ======================= =======================
+
+The runs are ``buffer_probe.py --events build/studies/events``. The 300 pF figures come from the probe's first version, which loaded the event runs with 150 and 300 pF, and the present version loads them with 150 and 200 pF. The push carries the reset, so ``fvf_ab`` changes by 0.03 LSB or less when the reset charge is left out, while the plan's probe falls from 1.20 to 0.48 LSB at ss_hot.
+
+Above a few MHz each of these buffers behaves like a resistance R_s in series with an inductance L = C_x / (gm1 gm_push), where C_x is the capacitance of the follower's drain, gm1 the follower's transconductance and gm_push the push's. The probe fits R_s to the output impedance at 1 MHz and L to that at 100 MHz. With that fit in place of R alone, the bookkeeping gives VR_P alone as follows, against the transistor runs above.
+
+=============== ======================= =======================
+VR_P, 150 pF    Bookkeeping, R_s and L  Transistor probe
+=============== ======================= =======================
+fvf_ab          0.347 / 0.363 / 0.330   0.333 / 0.333 / 0.316
+fvf_mirror      0.256 / 0.277 / 0.232   0.268 / 0.287 / 0.242
+=============== ======================= =======================
+
+The fit therefore carries the buffer into the bookkeeping within about 5%, and R alone does not: ``fvf_ab``'s 17.1 ohm alone gives 0.19 LSB at tt. With L in series the decoupling rings with the buffer at about 1 / (2 pi sqrt(L C)), 59 MHz for ``fvf_ab`` with 150 pF, so the error of each event stays near q / C for the first nanoseconds of the slot. The bookkeeping with an inductance shows what the loop must reach (``python -m vibrix.reference_study --taps ideal --inductance-nh L``).
+
+============ ===== ===== ===== ===== =====
+R_s, 150 pF  2 nH  5 nH  10 nH 20 nH 40 nH
+============ ===== ===== ===== ===== =====
+5 ohm        0.028 0.064 0.355 0.486 0.624
+8 ohm        0.076 0.091 0.244 0.372 0.325
+12 ohm       0.149 0.164 0.224 0.323 0.340
+17 ohm       0.194 0.204 0.236 0.297 0.332
+============ ===== ===== ===== ===== =====
+
+VR_P needs about 5 nH with R_s near sqrt(L / C), 5 to 8 ohm. At ss_hot the devices give about 15 mS of gm per mA, and within the 175 uA that the current row leaves, L stays at 15 to 20 nH at ss_hot. The recorded attempts, each at all three corners with 150 and 200 pF:
+
+===================================== ========== ============== ============ ============ ===========
+Attempt                               Current,   L, tt / ss_hot 150 pF, LSB  200 pF, LSB  Least
+                                      uA         / ff_cold, nH                            margin, deg
+===================================== ========== ============== ============ ============ ===========
+``fvf_ab``                            119.5      45 / 72 / 33   0.333        0.272        50.6
+``fvf_ab_wide``, scaled into the room 171.2      25 / 38 / 19   0.327        0.267        59.7
+``fvf_mirror``                        171.3      13 / 20 / 11   0.287        0.237        54.1
+``fvf_mirror_ab``, driven sink        166.1      14 / 16 / 19   0.314        0.237        48.4
+``fvf_mirror_cascode``                171.2      15 / 40 / 11   0.408        0.281        27.8
+``fvf_mirror_double``                 332.2      8 / 12 / 7     0.253        0.209        42.0
+``fvf_mirror_triple``                 493.0      6 / 9 / 5      0.207        0.184        33.3
+===================================== ========== ============== ============ ============ ===========
+
+The current is the largest over the corners and the errors are the worst over the corners. The last two are outside the current row and miss the 45 deg margin, and they show that L falls only about as the current to the power -0.75. By that trend, which was not simulated, 5 nH at ss_hot would take about 1 mA.
+
+The choice
+----------
+
+No candidate holds the references' 0.15 LSB share inside the current row. This study keeps the best combination that holds the current row and the area row, and records it in the spec's ``[buffer]`` section.
+
+=========================== ==========================================================================
+Part                        Choice
+=========================== ==========================================================================
+VR_P buffer                 ``fvf_mirror``, a flipped follower whose drain drives a mirrored nfet push,
+                            about 171 uA with its bias; in the spec as its ss_hot fit, 24.2 ohm in
+                            series with 19.6 nH
+VR_P decoupling             150 pF, pfet in accumulation under both MIM layers
+Tap drive                   the plan's 11 kohm string, 20 pF of pfet from each tap to VSS, and both MIM
+                            layers above those pfets as a 25 pF bridge between VR_AD and VR_CM
+Reset                       on the fine VR_P, which the push sources; no coarse reference
+Sampling phase              20 ns, as planned
+=========================== ==========================================================================
+
+=========================================== ============ ============ ============
+Figure                                      tt           ss_hot       ff_cold
+=========================================== ============ ============ ============
+VR_P alone, transistor probe, LSB           0.268        0.287        0.242
+VR_AD and VR_CM alone, tap probe, LSB       0.043        0.046        0.040
+All three, bookkeeping with the fit, LSB    0.257        0.278        0.233
+All three after a long run, bookkeeping     0.258        0.280        0.234
+=========================================== ============ ============ ============
+
+The bookkeeping row takes each corner's R_s and L and the string's resistance at that corner, 11000, 13166 and 9187 ohm. VR_P's worst lies at slot 2 and the taps' at slot 10, so together they stay close to VR_P alone. With 0.28 LSB from the references and 0.10 LSB for the switches, the settling row of 0.25 LSB cannot hold with this design. The tap drive alone holds its part. With 200 pF on VR_P the references would leave 0.22 LSB, at 0.0532 mm2 for the front end, over the area row.
+
+Current and area
+~~~~~~~~~~~~~~~~
+
+The front end's own currents come from the sizing report (section Reference architecture). The buffer's and the string's come from the probes.
+
+=============================== ======== ======== ========
+Load, uA                        tt       ss_hot   ff_cold
+=============================== ======== ======== ========
+VR_P buffer with its bias       170.0    165.8    171.3
+String                          50.0     41.8     59.9
+Charge drawn by the array       17.7     17.7     17.7
+Bootstrapped switches           15.2     15.2     15.2
+Drivers                         27.0     27.0     27.0
+Sum                             279.9    267.5    291.1
+=============================== ======== ======== ========
+
+The sum holds the 300 uA row with 8.9 uA to spare at ff_cold. The front end's own loads are the same estimate at every corner.
+
+The decoupling takes 0.0134 mm2 for VR_P and 0.0074 mm2 for the two taps' pfets, with the bridge over them, 0.0208 mm2 of gate and MIM in all. With the plan's 0.028 mm2 for the array, drivers, bootstrap and buffer, the front end comes to 0.0488 mm2 against the 0.05 mm2 area row. The drawn decoupling may therefore exceed its gate and MIM area by 5.8% for contacts, wells and guard rings, which a drawn tile must show.
+
+What would close the gap
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The VR_P charge of each step is known from the decisions before the step, so it can be cancelled at its source. With ``fvf_mirror``'s fit, 150 pF and the chosen taps, the bookkeeping gives the following when the VR_P charge of the first steps is supplied by an ideal compensating charge instead of the buffer.
+
+=============================== ====== ====== =======
+Compensated steps               tt     ss_hot ff_cold
+=============================== ====== ====== =======
+None                            0.257  0.278  0.233
+Slots 1 to 3                    0.138  0.187  0.111
+Slots 1 to 5                    0.045  0.054  0.041
+=============================== ====== ====== =======
+
+Compensating the first five steps would hold the share at every corner with the current buffer. It needs a small charge DAC of its own with its own errors, and it is not part of the plan, so this study names it and leaves it to a later review of the architecture. The other lever is current: about three times the buffer's, which the current row does not hold.
+
+Limits of this study
+--------------------
+
+* The probes use ideal decoupling capacitors, ideal bias currents and an ideal servo for the follower's gate. The follower's drain node has no layout capacitance. About 5 fF of wiring would raise ``fvf_mirror``'s L by about 25%.
+* The buffer probe holds the taps ideal and the tap probe holds VR_P ideal. Only the bookkeeping joins them.
+* The probes run two conversions on five pairs of paths. The bookkeeping covers every pair, and a long run of one path, as a linear network.
+* No mismatch, Monte Carlo or crossing was run. The coarse reference's replica would spread its gap by about 4.8 mV at three sigma by Pelgrom's law, which was not simulated.
+* The supply current of the drivers and the bootstrapped switches is C V f with a gate charge from ``benches/studies/gate_charge.sp`` at tt and an inverter of the same charge per gate, not a simulation of drawn drivers.
+* The decoupling area uses the densities of the decoupling density study and takes each part at its own worst corner.
+
+Files
+-----
+
+================================================= ============================================================
+File                                              Contents
+================================================= ============================================================
+vibrix/reference_study.py                         the bookkeeping, the grid and the event files
+vibrix/supply.py                                  the front end's own supply currents
+benches/studies/reference_corners.lib             fet, resistor and capacitor corners joined
+benches/studies/charge_probe.py                   event files to current pulses, slot-end errors in LSB
+benches/studies/switch_level.py                   switch-level deck of the whole array
+benches/studies/vrp_buffer.sp, buffer_probe.py    VR_P buffers and their probe
+benches/studies/coarse_reset.sp, coarse_probe.py   coarse reset reference and its probe
+benches/studies/taps_probe.py                     tap drives on the kit's string
+benches/studies/gate_charge.sp                    gate charge of a driver and a sampling switch
+================================================= ============================================================
+
+Each probe's tests sit in ``tests/`` under the probe's name, and they run in ``make test``.

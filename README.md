@@ -88,6 +88,7 @@ The sections `[string]`, `[pair]` and `[mirror]` describe the new primitives.
 | `[string]` | number of units, the VR_AD and VR_CM taps (units from VSS), sheet and total resistance, unit width (a res_high_po model width) and unit length |
 | `[pair]` | kit device, finger width and length, fingers per device, dummy fingers at each end |
 | `[mirror]` | kit device, finger width and length, reference fingers, a list of whole output ratios, dummy fingers at each end |
+| `[buffer]` | the VR_P buffer as an output resistance in series with an inductance, VR_P's decoupling, each tap's decoupling to VSS and the bridge between the taps, an optional VR_AD buffer resistance, and an optional coarse reset reference with its gap and handover time |
 
 The checks also refuse a string width that is no model width or a length below 0.51 um, taps that do not give the fractions of VR_P that `[references]` asks for, a device the kit does not have, a finger below the kit's 0.42 um width or 0.15 um length, and finger counts that leave no common centroid. The default unit length of 10.815 um gives 11 kohm at tt by the kit's own model of res_high_po, head resistance included.
 
@@ -95,7 +96,23 @@ The checks also refuse a string width that is no model width or a length below 0
 
 `make` runs `vibrix.sizing_report` before it draws. It models every capacitor with its bottom-plate voltage, conserves charge on the floating top plates, and steps through the switching sequence. The build stops if the mean plus three sigma of the largest |DNL| or |INL| of the array's Monte Carlo misses its limit. The committed report `doc/sizing_report.rst` gives every figure with the command that made it.
 
-`vibrix.reference_charge` keeps the charge that VR_P, VR_CM, VR_AD and VSS deliver in every phase of every slot of every code path. It feeds the VR_P charge through a first-order buffer, whose output resistance and decoupling are the spec's `[buffer]` fields (40 ohm and 150 pF by default), and multiplies the VR_P error at every slot end by the VR_P coupling there. The sizing report judges the claim that charge averaging halves the ripple by that product, BCA-SS against conventional steps of equal size.
+`vibrix.reference_charge` keeps the charge that VR_P, VR_CM, VR_AD and VSS deliver in every phase of every slot of every code path. It feeds the VR_P charge through a first-order buffer, whose output resistance and decoupling are the spec's `[buffer]` fields (24.2 ohm and 150 pF by default), and multiplies the VR_P error at every slot end by the VR_P coupling there. The sizing report judges the claim that charge averaging halves the ripple by that product, BCA-SS against conventional steps of equal size.
+
+## Reference architecture
+
+`vibrix.reference_study` carries the charge of every event of two conversions and the reset between them through the network of all three references: the VR_P buffer as R, or R in series with L, with its decoupling, and the res_high_po string with the taps' decoupling. It gives the error that VR_P, VR_CM and VR_AD put on TP - TN at every slot end of the second conversion, over every pair of paths, in LSB. `python -m vibrix.reference_study` prints its grid against R and C with the decoupling area of each column, and `--probe-events FOLDER` writes the charge-event files that the transistor probes in `benches/studies/` read.
+
+The study Reference architecture, under `doc/studies/`, used it with probes at tt, ss_hot and ff_cold to choose the references. No candidate holds the references' 0.15 LSB share of the settling row inside the 300 uA current row. The spec's `[buffer]` section holds the best combination found, which holds the current and area rows. The figures below come from the study's probe runs, which it names with their commands.
+
+| Part | Choice | Figure |
+|---|---|---|
+| VR_P buffer | flipped follower with a mirrored nfet push, 171 uA with its bias | VR_P alone 0.268, 0.287 and 0.242 LSB at tt, ss_hot and ff_cold |
+| VR_P decoupling | 150 pF | |
+| Taps | the plan's string, 20 pF from each tap to VSS and a 25 pF MIM bridge between VR_AD and VR_CM | 0.043 to 0.046 LSB |
+| Reset | on the fine VR_P | |
+| Front end | | 291 uA at ff_cold, 0.0488 mm2 |
+
+`benches/studies/switch_level.py` checks the bookkeeping against a switch-level deck of the whole array (0.2873 against 0.2862 LSB at 40 ohm and 150 pF). `vibrix.supply` gives the front end's own supply current, the gate charge of the drivers and the bootstrapped switches and the charge that the array draws, which the sizing report prints.
 
 ## Own layout rules
 
@@ -211,7 +228,7 @@ The goals come from the plan's reference buffer. The gain stage's offset moves V
 
 | Path | Contents |
 |---|---|
-| vibrix/ | the package: spec, kit layers, drawing helpers, placement, primitives, the abutment mosaic, cells, schematics, sizing, reference charge, rules, the linearity bench and the Pelgrom hand calculation |
+| vibrix/ | the package: spec, kit layers, drawing helpers, placement, primitives, the abutment mosaic, cells, schematics, sizing, reference charge, the reference study, supply current, rules, the linearity bench and the Pelgrom hand calculation |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ holds inputs written here and tests/faults/ the planted faults |
 | benches/ | ngspice decks: the primitives' benches, and studies and scratch benches outside sign-off |
