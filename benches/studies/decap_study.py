@@ -1,6 +1,5 @@
 """Decoupling density study"""
 
-import math
 import os
 import re
 import subprocess
@@ -9,6 +8,9 @@ import tempfile
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import charge_probe  # noqa: E402
+
 DECK = HERE / "decap_density.sp"
 LIBRARY = HERE / "decap_corners.lib"
 
@@ -45,7 +47,6 @@ FIGURES = tuple(
 ) + ("mim1_ff_um2", "mim2_ff_um2")
 
 EPSILON_0 = 8.8541878128e-12
-LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def progress(message):
@@ -53,26 +54,11 @@ def progress(message):
 
 
 def parse_figures(text, names=FIGURES):
-    """Return the named figures of a run; raise ValueError if any is missing or bad."""
-    figures = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in figures:
-            raise ValueError(f"{name} printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise ValueError(f"{name} is not a number: {value!r}") from None
-        if not math.isfinite(number) or number <= 0:
-            raise ValueError(f"{name} is not a positive capacitance: {value!r}")
-        figures[name] = number
-
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ValueError("missing figures: " + ", ".join(missing))
+    """Return the named figures of a run; raise ValueError if any is missing, repeated, bad or not positive."""
+    figures = charge_probe.parse_figures(text, names)
+    for name, number in figures.items():
+        if number <= 0:
+            raise ValueError(f"{name} is not a positive capacitance: {number!r}")
     return figures
 
 
