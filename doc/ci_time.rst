@@ -6,24 +6,27 @@ CI must end within 60 minutes on a 2-core machine. This page gives the measured 
 Steps of .ci/run
 ----------------
 
-The figures come from two runs of ``bash .ci/run`` on a clean clone of this release, before this page was last edited. The first ran on all 8 cores of this machine. The second ran under ``taskset -c 0,1`` on 2 cores, with an empty HOME and the locked files beside the clone. Install, build and the test step come from the lines that ``.ci/run`` prints. The unit tests come from pytest, and DRC, LVS, extraction, the specification rows and faults from the lines of ``signoff run``. The test step holds the unit tests, ``make check-rules`` and the whole sign-off run.
+The figures of this release come from one run of ``bash .ci/run`` on a clean clone of the commit before this page was last edited, under ``taskset -c 0,1`` on 2 cores, with an empty HOME and the locked files beside the clone. The figures of the previous release, which added the primitives, come from two runs of the same kind, one on all 8 cores of this machine and one on 2 cores. Install, build and the test step come from the lines that ``.ci/run`` prints. The unit tests come from pytest, and DRC, LVS, extraction, the specification rows and faults from the lines of ``signoff run``. The test step holds the unit tests, ``make check-rules`` and the whole sign-off run.
 
-=======================================  ==========  ==========
-Step                                     8 cores, s  2 cores, s
-=======================================  ==========  ==========
-Install (venv and pip)                   11          12
-Build (sizing, GDS, schematics)          6           5
-Unit tests                               42.8        60.9
-DRC                                      18          20
-LVS                                      10          23
-Extraction                               9           22
-Specification rows (all benches)         32          113
-Faults                                   55          116
-Whole test step                          140         301
-Whole run                                157         318
-=======================================  ==========  ==========
+=======================================  ==============  ==============  ===============
+Step                                     Previous, 8     Previous, 2     This release, 2
+                                         cores, s        cores, s        cores, s
+=======================================  ==============  ==============  ===============
+Install (venv and pip)                   11              12              14
+Build (sizing, GDS, schematics)          6               5               14
+Unit tests                               42.8            60.9            118.5
+DRC                                      18              20              26
+LVS                                      10              23              33
+Extraction                               9               22              32
+Specification rows (all benches)         32              113             171
+Faults                                   55              116             195
+Whole test step                          140             301             505
+Whole run                                157             318             533
+=======================================  ==============  ==============  ===============
 
-DRC, LVS and extraction cover ten cells, among them the string, the four MOS test cells and ``abutment_mosaic``, whose 164 places hold 2104 devices, the most of any cell. The specification rows hold the linearity bench and the two benches of the primitives. The faults take longest because each one copies the project and builds it again, and ``msb_off_centroid`` also extracts the array and runs the linearity bench at every corner and sample. Of the unit tests, the Monte Carlo of ``tests/test_pelgrom.py`` takes about 15 s on 8 cores.
+DRC, LVS and extraction cover ten cells, among them the string, the four MOS test cells and ``abutment_mosaic``, whose 164 places hold 2104 devices, the most of any cell. The specification rows hold the linearity bench and the two benches of the primitives. The faults take longest because each one copies the project and builds it again, and ``msb_off_centroid`` also extracts the array and runs the linearity bench at every corner and sample.
+
+This release adds the reference study to the sizing report, which walks every path and reset and takes about 9 s more of the build on 2 cores, and every fault's copy builds it again. The unit tests add the study's bookkeeping and the probes' tests, some of which run short ngspice decks. The run was not repeated on 8 cores, and the rise of the specification rows from 113 to 171 s, whose benches did not change, was not traced.
 
 Benches of the primitives
 -------------------------
