@@ -9,9 +9,9 @@ Steps of .ci/run
 The figures of this release come from two runs of ``bash .ci/run`` on clean clones, under ``taskset -c 0,1`` on 2 cores, with an empty HOME and the locked files beside the clone. The first ran on the commit that added the reference study, and the second on the commit before this page was last edited, which differs from it only in a study script's parser and this page. The figures of the previous release, which added the primitives, come from two runs of the same kind, one on all 8 cores of this machine and one on 2 cores. Install, build and the test step come from the lines that ``.ci/run`` prints. The unit tests come from pytest, and DRC, LVS, extraction, the specification rows and faults from the lines of ``signoff run``. The test step holds the unit tests, ``make check-rules`` and the whole sign-off run.
 
 =======================================  ==========  ==========  ============  ==============
-Step                                     Previous,   Previous,   This         This
-                                         8 cores, s  2 cores, s  release,     release,
-                                                                 first run, s second run, s
+Step                                     Previous,   Previous,   This          This
+                                         8 cores, s  2 cores, s  release,      release,
+                                                                 first run, s  second run, s
 =======================================  ==========  ==========  ============  ==============
 Install (venv and pip)                   11          12          14            9
 Build (sizing, GDS, schematics)          6           5           14            10
