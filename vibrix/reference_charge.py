@@ -102,6 +102,11 @@ def switch_charges(dac, before, after, capacitances):
 
 def walk(dac, capacitances, parasitic, common_mode=0.0, depth=None):
     """Return the switch events of the first depth slots on the decision tree, each prefix settled once"""
+    return walk_to_ends(dac, capacitances, parasitic, common_mode, depth)[0]
+
+
+def walk_to_ends(dac, capacitances, parasitic, common_mode=0.0, depth=None):
+    """Return the switch events of walk() and the settled snapshot of every prefix of the last slot"""
     check_scheme(dac.sequence)
     if len(dac.steps) >= SLOTS:
         raise ReferenceChargeError(f"{len(dac.steps)} steps leave no slot of the {SLOTS} for the last comparison")
@@ -135,7 +140,7 @@ def walk(dac, capacitances, parasitic, common_mode=0.0, depth=None):
             raise ReferenceChargeError(f"step {number + 1} has {sorted(counts)} phases, expected one or two")
         slots.append(Slot(number + 1, tuple(prefixes), PHASE_TIMES[counts.pop()], np.array(charges), np.array(moves)))
         layer = following
-    return slots
+    return slots, [snapshot for _, snapshot in layer]
 
 
 def slot_errors(slots, resistance, capacitance):

@@ -13,7 +13,7 @@ import numpy as np
 from vibrix import sizing
 from vibrix import spec as specs
 from vibrix.reference_charge import (TIE, ReferenceChargeError, check_positive, path_index, path_text, switch_charges,
-                                     walk)
+                                     walk_to_ends)
 
 # References with a network of their own; VSS is ideal
 REFERENCES = ("VR_P", "VR_CM", "VR_AD")
@@ -264,22 +264,11 @@ def tree(spec, parasitic_fraction=None):
     dac = sizing.Dac(spec)
     capacitances, parasitic = dac.capacitances(fraction)
     common = spec["input"]["common_mode"]
-    slots = walk(dac, capacitances, parasitic, common)
+    slots, ends = walk_to_ends(dac, capacitances, parasitic, common)
 
-    # Settle every path to its end state, then reset it into the next sampling phase
+    # Reset every path's end state into the next sampling phase
     start = dac.sample(common, common)
-    layer = [((), start)]
-    for number in range(len(dac.steps)):
-        following = []
-        for prefix, snapshot in layer:
-            for decision in (-1, 1):
-                decisions = prefix + (decision,)
-                now = snapshot
-                for state in dac.phases(snapshot.state, number, decisions):
-                    now = dac.settle(state, now, capacitances, parasitic)
-                following.append((decisions, now))
-        layer = following
-    reset = np.array([switch_charges(dac, end, start, capacitances) for _, end in layer])
+    reset = np.array([switch_charges(dac, end, start, capacitances) for end in ends])
 
     # Take the plates that sit on VR_P through sampling
     held = [dac.index[plate] for plate, level in dac.reset if level == "VR_P"]
