@@ -91,6 +91,13 @@ def progress(message):
     print(message, file=sys.stderr, flush=True)
 
 
+def string_nodes(top, prefix, taps):
+    """Return the nodes of an eight-unit string from its top to VSS, with the taps' nodes at their heights."""
+    heights = {AD_UNITS: taps["VR_AD"], CM_UNITS: taps["VR_CM"]}
+    inner = [heights.get(height, f"{prefix}{height}") for height in range(UNITS - 1, 0, -1)]
+    return [top, *inner, "0"]
+
+
 def circuit(name, supply):
     """Return the SPICE lines of one candidate."""
     candidate = CANDIDATES[name]
@@ -99,15 +106,7 @@ def circuit(name, supply):
                    "VR_CM": "string_cm" if "VR_CM" in buffered else "vr_cm"}
 
     # Name the string nodes from the top
-    nodes = ["vr_p_string"]
-    for height in range(UNITS - 1, 0, -1):
-        if height == AD_UNITS:
-            nodes.append(string_node["VR_AD"])
-        elif height == CM_UNITS:
-            nodes.append(string_node["VR_CM"])
-        else:
-            nodes.append(f"main{height}")
-    nodes.append("0")
+    nodes = string_nodes("vr_p_string", "main", string_node)
 
     # Drive VR_P and VDD from ideal sources, and sense the main string's current
     lines = [
@@ -120,15 +119,7 @@ def circuit(name, supply):
 
     # Add the second string, its taps tied to the main string's
     if candidate["second_string_um"] is not None:
-        second = ["vr_p"]
-        for height in range(UNITS - 1, 0, -1):
-            if height == AD_UNITS:
-                second.append(string_node["VR_AD"])
-            elif height == CM_UNITS:
-                second.append(string_node["VR_CM"])
-            else:
-                second.append(f"second{height}")
-        second.append("0")
+        second = string_nodes("vr_p", "second", string_node)
         lines.append("* Second string")
         lines += [
             f"Xsecond{index} {second[index]} {second[index + 1]} 0 {UNIT} l={candidate['second_string_um']}"
