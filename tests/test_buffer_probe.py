@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy
 import pytest
 
+from vibrix import resistor
+
 PROBE = Path(__file__).resolve().parent.parent / "benches" / "studies" / "buffer_probe.py"
 
 
@@ -276,27 +278,36 @@ def test_series_fit_refuses_bad_impedances(low, high):
         probe.series_fit(low, high)
 
 
+@pytest.mark.parametrize("set_point", [probe.VR_P, 0.60], ids=["plan", "range top"])
 @pytest.mark.parametrize(
-    "vr_p, gate, good",
+    "offset, gate, good",
     [
-        (probe.VR_P + 0.99e-3, 1.3, True),
-        (probe.VR_P - 0.99e-3, 1.3, True),
-        (probe.VR_P + 1.01e-3, 1.3, False),
-        (probe.VR_P - 1.01e-3, 1.3, False),
-        (probe.VR_P, 1.79, True),
-        (probe.VR_P, 1.81, False),
-        (probe.VR_P, -0.01, False),
+        (0.99e-3, 1.3, True),
+        (-0.99e-3, 1.3, True),
+        (1.01e-3, 1.3, False),
+        (-1.01e-3, 1.3, False),
+        (0.0, 1.79, True),
+        (0.0, 1.81, False),
+        (0.0, -0.01, False),
     ],
     ids=["high inside", "low inside", "high past", "low past", "gate inside", "gate above", "gate below"],
 )
-def test_operating_point_limits(vr_p, gate, good):
-    print(f"checking VR_P {vr_p:.5f} V with VG {gate} V at 1.8 V")
+def test_operating_point_limits(set_point, offset, gate, good):
+    vr_p = set_point + offset
+    print(f"checking VR_P {vr_p:.5f} V against {set_point} V with VG {gate} V at 1.8 V")
     figures = {"vr_p_v": vr_p, "gate_v": gate}
     if good:
-        probe.check_operating_point(figures, 1.8)
+        probe.check_operating_point(figures, 1.8, set_point)
     else:
         with pytest.raises(ValueError):
-            probe.check_operating_point(figures, 1.8)
+            probe.check_operating_point(figures, 1.8, set_point)
+
+
+def test_level_is_held_against_the_condition_set_point():
+    print("checking that 0.55 V fails against the 0.60 V set point and passes against its own")
+    probe.check_level(0.55, "hand case", 0.55)
+    with pytest.raises(ValueError, match="off its set point of 0.6 V"):
+        probe.check_level(0.55, "hand case", 0.60)
 
 
 def test_every_candidate_is_in_the_library():
@@ -324,3 +335,320 @@ def test_ideal_buffer_fits_resistance_without_inductance(tmp_path, ideal_library
     string_ohm = figures["vr_p_v"] / (figures["string_ua"] * 1e-6)
     assert figures["fit_rs_ohm"] == pytest.approx(1 / (1 / IDEAL_OHM + 1 / string_ohm), rel=0.01)
     assert figures["fit_l_nh"] < 0.1
+
+
+# Conditions of the VR_P charge compensation study: section, supply, temperature, VR_P
+STUDY_CONDITIONS = {
+    "tt": ("tt", 1.8, 27.0, 0.55),
+    "ss_hot": ("ss_hot", 1.62, 125.0, 0.55),
+    "ff_cold": ("ff_cold", 1.98, -40.0, 0.55),
+    "ss_cold": ("ss_hot", 1.62, -40.0, 0.55),
+    "ff_hot": ("ff_cold", 1.62, 125.0, 0.55),
+    "ss_passives_low": ("ss_low", 1.62, 125.0, 0.55),
+    "ff_passives_high": ("ff_high", 1.98, -40.0, 0.55),
+    "ff_cold_vr_p_low": ("ff_cold", 1.98, -40.0, 0.50),
+    "ss_hot_vr_p_high": ("ss_hot", 1.62, 125.0, 0.60),
+}
+
+
+def test_condition_table_matches_the_study():
+    print("checking each condition's section, supply, temperature and VR_P")
+    assert list(probe.CONDITIONS) == list(STUDY_CONDITIONS)
+    for name, expected in STUDY_CONDITIONS.items():
+        found = probe.condition(name)
+        assert found.section == expected[0], name
+        assert (found.supply_v, found.temp_c, found.vr_p_v) == expected[1:], name
+    assert probe.DEFAULT_CONDITIONS == ("tt", "ss_hot", "ff_cold")
+
+
+@pytest.mark.parametrize("name", ["no_such_condition", "TT", "ss_low", ""])
+def test_unknown_condition_is_refused(name):
+    print(f"checking that condition {name!r} is refused by the lookup, the decks and the runner")
+    with pytest.raises(ValueError, match="unknown condition"):
+        probe.condition(name)
+    with pytest.raises(ValueError, match="unknown condition"):
+        probe.step_deck("fvf_ab", name, probe.LIBRARY, "table.txt")
+    for option in ("--conditions", "--corners"):
+        with pytest.raises(SystemExit):
+            probe.main(["--candidates", "fvf_ab", option, name, "--events", "none"])
+
+
+def library_sections(text):
+    """Return each .lib section of the study library with its lines."""
+    sections = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".lib"]:
+            current = sections.setdefault(words[1], [])
+        elif words[:1] == [".endl"]:
+            assert current is not None and words[1:] == [name for name, lines in sections.items() if lines is current]
+            current = None
+        elif current is not None and line.strip():
+            current.append(line.strip())
+    return sections
+
+
+def test_every_condition_has_its_library_section():
+    print("checking the study library's sections against the conditions")
+    sections = library_sections(probe.CORNER_LIBRARY.read_text())
+    assert {case.section for case in probe.CONDITIONS.values()} <= set(sections)
+
+    # Swap only the fet, resistor and capacitor parameters against tt
+    skews = {"tt": ("tt", "nom", "nom"), "ss_hot": ("ss", "high", "high"), "ff_cold": ("ff", "low", "low"),
+             "ss_low": ("ss", "low", "low"), "ff_high": ("ff", "high", "high")}
+    assert set(sections) == set(skews)
+    for name, (fet, res, cap) in skews.items():
+        expected = []
+        for line in sections["tt"]:
+            line = line.replace("parameters_fet_tt", f"parameters_fet_{fet}")
+            line = line.replace("parameters_res_nom", f"parameters_res_{res}")
+            expected.append(line.replace("parameters_cap_nom", f"parameters_cap_{cap}"))
+        print(f"{name}: {fet} fets, {res} resistors, {cap} capacitors")
+        assert sections[name] == expected, name
+
+
+def hand_unit_length(total_ohm):
+    """Return the unit length of the default string for a total at tt, by hand from the kit's model terms."""
+    string = probe.STRING
+    width, sheet = string["unit_width_um"], string["sheet_ohm"]
+
+    # Wide units see no narrow-width term, and the head takes no temperature term
+    effective = width + resistor.BODY_WIDTH_UM
+    head = resistor.HEAD_OHM / (effective + resistor.HEAD_WIDTH_UM)
+    rise = 27.0 - resistor.TNOM_C
+    per_um = sheet / effective * (1 + resistor.TC1 * rise + resistor.TC2 * rise * rise)
+    length = (total_ohm / string["units"] - head) / per_um - resistor.BODY_LENGTH_UM
+    return round(length / 0.005) * 0.005
+
+
+@pytest.mark.parametrize("scale", [1, 2, 4])
+def test_string_length_matches_hand_calculation(scale):
+    string = probe.STRING
+    length = probe.string_unit_length(scale)
+    expected = hand_unit_length(scale * string["total_ohm"])
+    print(f"string x{scale}: {length} um by the probe, {expected:.3f} um by hand")
+    assert length == pytest.approx(expected, abs=1e-9)
+    assert abs(length / 0.005 - round(length / 0.005)) < 1e-6
+
+    # Land within half a grid step of the wanted total
+    width, sheet = string["unit_width_um"], string["sheet_ohm"]
+    total = string["units"] * resistor.unit_ohm(width, length, sheet)
+    step = string["units"] * (resistor.unit_ohm(width, 0.005, sheet) - resistor.unit_ohm(width, 0.0, sheet))
+    assert abs(total - scale * string["total_ohm"]) <= step / 2
+    assert f"l={length:g}" in probe.string_unit(scale)
+    if scale == 1:
+        assert length == string["unit_length_um"]
+
+
+@pytest.mark.parametrize("text", ["3", "two", "2,2", "", "1,0"], ids=["three", "word", "twice", "empty", "zero"])
+def test_bad_string_scale_is_refused(text):
+    print(f"checking that string scale {text!r} is refused")
+    with pytest.raises(ValueError):
+        probe.parse_scales(text)
+    with pytest.raises(SystemExit):
+        probe.main(["--candidates", "fvf_ab", "--string-scale", text, "--events", "none"])
+    with pytest.raises(ValueError):
+        probe.string_unit_length(3)
+
+
+def test_string_scales_are_read_in_order():
+    print("checking a list of string scales")
+    assert probe.parse_scales("4,1,2") == [4, 1, 2]
+
+
+def test_decks_use_the_section_set_point_and_string():
+    print("checking the deck of ss_hot_vr_p_high with the string at four times")
+    text = probe.step_deck("fvf_mirror_cascode", "ss_hot_vr_p_high", probe.LIBRARY, "table.txt", 4)[0]
+    assert f".lib {probe.CORNER_LIBRARY} ss_hot" in text.splitlines()
+    assert ".temp 125" in text.splitlines()
+    assert "vol='1e6 * (0.6 - v(vr_p_s150))'" in text
+    assert "v(vr_p_s150)=0.6" in text
+    assert "dc 1.62" in text
+    assert text.count(probe.string_unit(4)) == len(probe.EVENT_PF) * probe.STRING_UNITS
+    assert "ss_hot_vr_p_high" not in text.split("\n", 1)[1]
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("name, section", [("ss_cold", "ss_hot"), ("ff_hot", "ff_cold"), ("ss_hot_vr_p_high", "ss_hot")])
+def test_event_run_hands_over_the_section(monkeypatch, name, section):
+    print(f"checking that the events of {name} run on section {section}")
+    seen = {}
+
+    def deck(events, circuit, corner, nodes, temperature):
+        seen.update(corner=corner, temperature=temperature, circuit="\n".join(circuit))
+        raise Stop
+
+    monkeypatch.setattr(probe.charge_probe, "deck", deck)
+    with pytest.raises(Stop):
+        probe.event_run("fvf_ab", name, probe.LIBRARY, "unused", None, 2, {}, "events", 150.0, True)
+    case = probe.condition(name)
+    assert seen["corner"] == section
+    assert seen["temperature"] == case.temp_c
+    assert f"({case.vr_p_v:g} - v(vr_p))" in seen["circuit"]
+    assert probe.string_unit(2) in seen["circuit"]
+
+
+def test_events_at_a_section_without_charge_probe_corner_are_refused(tmp_path):
+    print("checking that event runs at ss_passives_low stop before any run")
+    (tmp_path / "events.json").write_text("{}")
+    with pytest.raises(SystemExit, match="no corner 'ss_low'"):
+        probe.main(["--candidates", "fvf_ab", "--conditions", "ss_passives_low", "--events", str(tmp_path)])
+
+
+def fake_figures(margins=(61.0, 55.5, 52.25, 49.0, 47.125), step=True):
+    """Return small-signal and step figures of one run."""
+    figures = {"buffer_ua": 118.51534, "string_ua": 50.0123456, "fit_rs_ohm": 17.0618371, "fit_l_nh": 45.10363001,
+               "follower_vds_v": 0.42, "supply_ua": 168.5}
+    for picofarads, margin in zip(probe.LOOP_PF, margins):
+        figures[f"loop_{picofarads:g}pf_margin_deg"] = margin
+    if step:
+        figures.update(step_150pf_peak_uv=-216.262, step_150pf_final_uv=-165.024, step_150pf_settle_ns=11.75)
+    return figures
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["least first", "least last"])
+def test_fit_row_takes_the_least_margin_in_both_orders(order):
+    print("checking the least margin over the loads in either order")
+    margins = (44.1234567, 58.0, 60.0, 62.0, 70.0)[::order]
+    row = probe.fit_row("fvf_ab", "tt", 1, fake_figures(margins))
+    assert row["least_margin_deg"] == 44.1235
+    assert [row[f"margin_{picofarads:g}pf_deg"] for picofarads in probe.LOOP_PF] == [probe.significant(m) for m in margins]
+
+
+def write_case(tmp_path):
+    """Write a fits file of two fits and a failure, and return its path, rows and failures."""
+    rows = [
+        probe.fit_row("fvf_ab", "tt", 1, fake_figures()),
+        probe.fit_row("fvf_mirror", "ss_hot", 4, fake_figures(step=False)),
+    ]
+    failures = [{"candidate": "fvf_ab", "condition": "ss_hot_vr_p_high", "string_scale": 1, "run": "small_signal",
+                 "message": 'fvf_ab at ss_hot_vr_p_high: VG is "1.7" V\nsecond line \\ end'}]
+    path = tmp_path / "fits.toml"
+    probe.write_fits(path, rows, failures, "python benches/studies/buffer_probe.py --fits fits.toml")
+    return path, rows, failures
+
+
+def test_fits_file_is_written_and_read_back(tmp_path):
+    print("writing a fits file and reading it back")
+    path, rows, failures = write_case(tmp_path)
+    text = path.read_text()
+    print(text)
+    head = text.splitlines()[:3]
+    assert head[1].startswith("# Generated by benches/studies/buffer_probe.py")
+    assert head[2] == "# Command: python benches/studies/buffer_probe.py --fits fits.toml"
+    assert "fit_rs_ohm = 17.0618\n" in text
+    assert "temp_c = 27.0\n" in text and "string_scale = 4\n" in text
+    assert "step_150pf_settle_ns = 11.75\n" in text
+    read = probe.read_fits(path)
+    assert read["fit"] == rows
+    assert read["failure"] == failures
+    assert "step_150pf_peak_uv" not in read["fit"][1]
+    assert read["fit"][0]["string_ua"] == 50.0123
+    assert read["fit"][1]["string_unit_length_um"] == probe.string_unit_length(4)
+
+
+def mutate(text, old, new):
+    assert text.count(old) >= 1, old
+    return text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda text: mutate(text, "fit_rs_ohm = 17.0618\n", ""),
+        lambda text: mutate(text, "fit_rs_ohm = 17.0618", "fit_rs_ohm = 17,0618"),
+        lambda text: mutate(text, "fit_rs_ohm = 17.0618", 'fit_rs_ohm = "17.0618"'),
+        lambda text: mutate(text, "fit_rs_ohm = 17.0618", "fit_rs_ohm = nan"),
+        lambda text: mutate(text, "fit_rs_ohm = 17.0618", "fit_rs_ohm = true"),
+        lambda text: mutate(text, "fit_rs_ohm = 17.0618", "fit_rs_ohm = 17.0618\nfit_c_pf = 1.0"),
+        lambda text: mutate(text, "string_scale = 4", "string_scale = 3"),
+        lambda text: mutate(text, "string_scale = 4", "string_scale = 4.0"),
+        lambda text: mutate(text, 'condition = "tt"', 'condition = "no_such_condition"'),
+        lambda text: mutate(text, 'section = "tt"', 'section = "ss_hot"'),
+        lambda text: mutate(text, "vr_p_v = 0.55", "vr_p_v = 0.6"),
+        lambda text: mutate(text, 'candidate = "fvf_ab"', 'candidate = ""'),
+        lambda text: mutate(text, "least_margin_deg = 47.125", "least_margin_deg = 49.0"),
+        lambda text: mutate(text, "step_150pf_settle_ns = 11.75\n", ""),
+        lambda text: mutate(text, 'candidate = "fvf_mirror"', 'candidate = "fvf_ab"').replace('condition = "ss_hot"', 'condition = "tt"').replace('section = "ss_hot"', 'section = "tt"').replace("vdd_v = 1.62", "vdd_v = 1.8").replace("temp_c = 125.0", "temp_c = 27.0").replace("string_scale = 4", "string_scale = 1"),
+        lambda text: mutate(text, 'run = "small_signal"\n', ""),
+        lambda text: text + "\n[summary]\nnote = 1\n",
+        lambda text: text.split("[[failure]]")[0].replace("[[fit]]", "[[fitting]]"),
+        lambda text: mutate(text, "[[fit]]", "[[fit"),
+    ],
+    ids=["missing field", "garbled number", "quoted number", "nan", "boolean", "unknown field", "scale three",
+         "scale float", "unknown condition", "wrong section", "wrong set point", "empty candidate",
+         "wrong least margin", "partial step", "repeated fit", "failure without run", "unknown table", "no fit",
+         "not toml"],
+)
+def test_bad_fits_file_is_refused(tmp_path, change):
+    path, _, _ = write_case(tmp_path)
+    path.write_text(change(path.read_text()))
+    print("checking that a changed fits file is refused")
+    with pytest.raises(ValueError) as refused:
+        probe.read_fits(path)
+    print(refused.value)
+
+
+def test_missing_fits_file_is_refused(tmp_path):
+    print("checking that a missing fits file is refused")
+    with pytest.raises(ValueError, match="does not exist"):
+        probe.read_fits(tmp_path / "none.toml")
+
+
+def test_runner_writes_fits_and_keeps_failures(tmp_path, monkeypatch):
+    print("running the runner on stand-in runs, one of which fails its operating point")
+
+    def small_signal(candidate, name, library, folder, core, scale):
+        if name == "ss_hot_vr_p_high":
+            raise ValueError(f"{candidate} at {name}: VG is 1.7 V, outside the supplies 0 to 1.62 V")
+        return fake_figures(step=False)
+
+    def step(candidate, name, library, folder, core, scale):
+        return {key: value for key, value in fake_figures().items() if key.startswith("step_")}
+
+    monkeypatch.setattr(probe, "small_signal", small_signal)
+    monkeypatch.setattr(probe, "step", step)
+    fits = tmp_path / "fits.toml"
+    arguments = ["--candidates", "fvf_ab", "--conditions", "tt,ss_hot_vr_p_high", "--string-scale", "1,2",
+                 "--events", "none", "--cores", "2", "--folder", str(tmp_path / "runs"), "--fits", str(fits)]
+    with pytest.raises(SystemExit, match="2 of 8 runs failed"):
+        probe.main(arguments)
+    read = probe.read_fits(fits)
+    assert [(row["condition"], row["string_scale"]) for row in read["fit"]] == [("tt", 1), ("tt", 2)]
+    assert all(row["step_150pf_settle_ns"] == 11.75 for row in read["fit"])
+    assert [(entry["condition"], entry["string_scale"], entry["run"]) for entry in read["failure"]] == [
+        ("ss_hot_vr_p_high", 1, "small_signal"), ("ss_hot_vr_p_high", 2, "small_signal")]
+    assert "VG is 1.7 V" in read["failure"][0]["message"]
+    assert fits.read_text().splitlines()[2].endswith(" ".join(probe.recorded(arguments)))
+    assert "--folder" not in fits.read_text() and "--cores" not in fits.read_text()
+
+    # Pass with every run through, and print the summaries
+    fits.unlink()
+    probe.main([*arguments[:3], "tt", *arguments[4:]])
+    assert len(probe.read_fits(fits)["fit"]) == 2
+
+
+@pytest.mark.parametrize("name, scale", [("tt", 2), ("ss_hot_vr_p_high", 4), ("ss_passives_low", 1)])
+def test_ideal_buffer_holds_the_set_point_on_the_scaled_string(tmp_path, ideal_library, name, scale):
+    print(f"running the ideal R-C at {name} with the string at x{scale} in ngspice")
+    figures = probe.small_signal("ideal_rc", name, ideal_library, tmp_path, None, scale)
+    case = probe.condition(name)
+    string_ohm = figures["vr_p_v"] / (figures["string_ua"] * 1e-6)
+    print(f"VR_P {figures['vr_p_v']:.5f} V, string {string_ohm:.0f} ohm")
+    assert figures["vr_p_v"] == pytest.approx(case.vr_p_v, abs=probe.VR_P_TOLERANCE_V)
+
+    # Compare the string with the hand figure of the section's resistors, which ss_low shares with ff_cold
+    corner = resistor.CORNERS[{"tt": "tt", "ss_hot": "ss_hot", "ss_low": "ff_cold"}[case.section]]
+    corner = resistor.Corner(corner.name, corner.sheet_shift_ohm, corner.head_scale, corner.width_shift_um, case.temp_c)
+    string = probe.STRING
+    hand = string["units"] * resistor.unit_ohm(string["unit_width_um"], probe.string_unit_length(scale), string["sheet_ohm"], corner)
+    assert string_ohm == pytest.approx(hand, rel=0.01)
+
+
+def test_recorded_command_leaves_out_the_folder_and_cores():
+    argv = ["--candidates", "fvf_ab", "--folder", "/scratch/run", "--cores=2,3", "--fits", "out.toml", "--cores", "4"]
+    assert probe.recorded(argv) == ["--candidates", "fvf_ab", "--fits", "out.toml"]

@@ -75,3 +75,19 @@ def test_small_array_spec():
     small = specs.default.with_changes(specs.SMALL_ARRAY)
     assert small.drawn_units == 32
     assert small.inner_dummies == 0
+
+
+@pytest.mark.parametrize("slots, accepted", [([10], True), ([11], False), ([1], True), ([0], False)])
+def test_compensated_slot_just_past_its_range(slots, accepted):
+    changes = {"compensation": {"slots": slots, "sink_cells": [1], "source_cells": [0]}}
+    print(f"slots {slots}: {'accepted' if accepted else 'refused'}")
+    if accepted:
+        assert specs.make(changes)["compensation"]["slots"] == slots
+    else:
+        with pytest.raises(specs.SpecError, match="compensation.slots"):
+            specs.make(changes)
+
+
+def test_bank_that_is_off_may_hold_no_cell():
+    changes = {"compensation": {"enabled": False, "sink_cells": [0] * 5, "source_cells": [0] * 5}}
+    assert specs.make(changes)["compensation"]["enabled"] is False

@@ -153,7 +153,7 @@ def drive_of(spec):
     buffer = spec["buffer"]
     tap = buffer["tap_decoupling_pf"] * 1e-12
     buffers = (("VR_AD", buffer["vr_ad_buffer_ohm"]),) if buffer["vr_ad_buffer_ohm"] > 0 else ()
-    return Drive(buffer["output_ohm"], buffer["decoupling_pf"] * 1e-12, string_ohm=spec["string"]["total_ohm"],
+    return Drive(buffer["output_ohm"], buffer["decoupling_pf"] * 1e-12, string_ohm=spec["string"]["total_ohm"] * buffer["string_scale"],
                  tap_capacitance=(("VR_AD", tap), ("VR_CM", tap)), tap_buffers=buffers,
                  tap_bridge=buffer["tap_bridge_pf"] * 1e-12, inductance=buffer["inductance_nh"] * 1e-9,
                  coarse_reset=buffer["coarse_reset"], coarse_gap_v=buffer["coarse_gap_mv"] * 1e-3,
@@ -255,6 +255,7 @@ class Tree:
     couplings: dict
     lsb: float
     capacitances: np.ndarray = field(repr=False)
+    fraction: float = 0.0
 
 
 def tree(spec, parasitic_fraction=None):
@@ -273,7 +274,8 @@ def tree(spec, parasitic_fraction=None):
     # Take the plates that sit on VR_P through sampling
     held = [dac.index[plate] for plate, level in dac.reset if level == "VR_P"]
     couplings = {name: sizing.coupling_tables(dac, capacitances, parasitic, name) for name in REFERENCES}
-    return Tree(dac, slots, reset, float(capacitances[held].sum()), couplings, dac.lsb(fraction), capacitances)
+    return Tree(dac, slots, reset, float(capacitances[held].sum()), couplings, dac.lsb(fraction), capacitances,
+                fraction)
 
 
 def conversion(network, slots, timing, start):

@@ -5,7 +5,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from vibrix import reference_charge, reference_study, sizing, supply
+from vibrix import compensation, reference_charge, reference_study, sizing, supply
 from vibrix import spec as specs
 
 COMMAND = "python -m vibrix.sizing_report"
@@ -40,8 +40,11 @@ def compute(spec, runs=sizing.RUNS, seed=sizing.SEED):
                   for history in ("two", "long")}
     first_order = reference_study.study(spec, replace(drive, inductance=0.0), charge_tree=charge_tree)
     grid = reference_study.grid(spec, base=replace(drive, inductance=0.0), charge_tree=charge_tree)
-    string_ua = spec["references"]["vr_p"] / spec["string"]["total_ohm"] * 1e6
+    string_ua = spec["references"]["vr_p"] / drive.string_ohm * 1e6
     current = supply.budget(spec, charge_tree, {"string": string_ua})
+
+    progress("VR_P charge compensation at the three corners, with and without the bank")
+    bank = compensation.report_figures(spec)
 
     progress("range of the steps against the input")
     span = sizing.range_figures(spec)
@@ -118,6 +121,11 @@ def compute(spec, runs=sizing.RUNS, seed=sizing.SEED):
     figures["decoupling_area_mm2"] = reference_study.decoupling_area_mm2(drive)
     for name, value in current["currents"].items():
         figures[f"supply_{name.replace(' ', '_')}_ua"] = value
+    for name, result in bank["results"].items():
+        figures[f"compensated_worst_{name}_lsb"] = result["total"]["magnitude"]
+        figures[f"uncompensated_worst_{name}_lsb"] = bank["without"][name]["total"]["magnitude"]
+        figures[f"compensated_supply_{name}_ua"] = sum(bank["currents"][name].values())
+    figures["compensated_area_mm2"] = sum(bank["area"].values())
     for group, size in plan_steps["steps"]:
         figures[f"ds_step_plan_{group.lower()}_lsb"] = size
     for group, size in steps["steps"]:
@@ -137,6 +145,7 @@ def compute(spec, runs=sizing.RUNS, seed=sizing.SEED):
         "grid": grid,
         "drive": drive,
         "current": current,
+        "compensation": bank,
         "runs": runs,
         "seed": seed,
         "fraction": fraction,
@@ -270,6 +279,9 @@ def render(results):
          verdict(f["vr_p_error_budget_mv"] >= 0.5)),
         ("Error of VR_P, VR_CM and VR_AD together, second of two conversions", "0.15 LSB or less",
          f"{f['reference_worst_two_lsb']:.3f} LSB", verdict(reference_study.holds(f["reference_worst_two_lsb"]))),
+        ("The same with the VR_P compensation bank, worst corner", f"{compensation.TARGET_LSB:.2f} LSB or less",
+         f"{max(f[f'compensated_worst_{name}_lsb'] for name in compensation.CORNERS):.3f} LSB",
+         verdict(compensation.holds(max(f[f"compensated_worst_{name}_lsb"] for name in compensation.CORNERS)))),
         ("Sum of the ten steps", "639 LSB", f"{f['dac_steps_lsb']:.2f} LSB", verdict(abs(f["dac_steps_lsb"] - 639) < 1e-6)),
         ("Largest covered Cp", "12.5%", f"{f['largest_parasitic_pct']:.3f}%",
          verdict(f["largest_parasitic_pct"] >= 12.5 - 1e-6)),
@@ -386,6 +398,7 @@ def render(results):
         f"of the reference paper, Section III.A, gives {f['ripple_error_ratio_doubled_step']:.3f}.\n")
 
     text.extend(render_references(results))
+    text.extend(render_compensation(results))
 
     text.append("DAC range\n---------\n")
     text.append(
@@ -412,7 +425,7 @@ def render(results):
     text.append(
         f"In the plan's step of {first_double}, {moved[0]}_{moved[1]} rises by "
         f"{plan_rises[moved]:.4f} and {partner[0]}_{partner[1]} by {plan_rises[partner]:.4f} of "
-        "VR_AD - VR_CM. With the plan's sequence an ideal array has the largest |DNL| and |INL| below, "
+        "VR_AD - VR_CM. With the plan's sequence an ideal array has the largest DNL and INL magnitudes below, "
         "so the sizing code uses the corrected sequence throughout.\n")
     text.append(table(("Figure", "Value"), [
         ("Largest abs DNL, ideal array, plan's sequence", f"{f['dnl_plan_sequence_lsb']:.3f} LSB"),
@@ -426,7 +439,7 @@ def render(results):
         "one instance per unit. Each array converts through the corrected sequence with an ideal comparator, "
         "and the code widths come from the exact decision boundaries. DNL is taken against the mean width of "
         "the inner codes, which is one array LSB of that array, and a missing code counts as -1. INL is the "
-        "running sum of DNL. The bound is the mean plus three sample sigma of the largest |DNL| or |INL| "
+        "running sum of DNL. The bound is the mean plus three sample sigma of the largest DNL or INL magnitude "
         "over all inner codes.\n")
     text.append(table(("Figure", "Mean, LSB", "Sigma, LSB", "Limit, LSB", "Passes"), [
         ("Largest abs DNL", f"{f['dnl_mean_lsb']:.4f}", f"{f['dnl_sigma_lsb']:.4f}", f"{limits['dnl']:g}",
@@ -531,6 +544,98 @@ def render_references(results):
     rows = [(name.capitalize(), f"{value:.1f} uA") for name, value in results["current"]["currents"].items()]
     rows.append(("Sum", f"{sum(results['current']['currents'].values()):.1f} uA"))
     text.append(table(("Load", "Mean over every code path"), rows) + "\n")
+    return text
+
+
+def render_compensation(results):
+    """Return the section on the VR_P charge compensation bank"""
+    spec, found = results["spec"], results["compensation"]
+    bank, selection_table, places = found["bank"], found["table"], found["places"]
+    section = spec["compensation"]
+    text = ["VR_P charge compensation\n------------------------\n"]
+    if not bank.enabled:
+        text.append("The spec's compensation bank is off, so this report has no selection table.\n")
+        return text
+    table_place = compensation.table_condition(places)
+    text.append(
+        "A bank of MIM cells on VR_P supplies or absorbs the charge that the array moves through VR_P in the "
+        "first slots, so that the buffer sees only the remainder. A sink cell is one unit, discharged to VSS "
+        "during sampling, and takes C VR_P when it closes. A source cell is two units, charged in parallel "
+        "from VR_P during sampling and stacked in series in its slot, and gives C VR_P / 2. In each "
+        "compensated slot the table closes the cells whose charge comes nearest to that decision prefix's "
+        "charge, together with the step's first switch event. A cell's charge includes half the gate charge "
+        "of one switch, which a sink's VSS switch dumps on its unit as it opens and VR_P then refills, and "
+        "which a source's parallel switch dumps into VR_P as it opens.\n")
+    text.append(
+        f"The table is made at {table_place.name}, with VR_P at {spec['references']['vr_p']:g} V, the top-plate "
+        f"parasitic of the extracted array at that corner, {table_place.parasitic:.2%} "
+        f"(``{compensation.PARASITICS.relative_to(compensation.ROOT)}``), and the bank switch's gate charge at "
+        f"that corner (``{compensation.GATE_CHARGES.relative_to(compensation.ROOT)}``). ``{compensation.COMMAND}`` "
+        "prints the same table.\n")
+    rows = [(slot, sinks, sources, sinks + 2 * sources)
+            for slot, sinks, sources in zip(bank.slots, bank.sinks, bank.sources)]
+    rows.append(("All", sum(bank.sinks), sum(bank.sources), bank.drawn_units))
+    text.append(table(("Slot", "Sink cells", "Source cells", "Drawn units"), rows) + "\n")
+    text.append(
+        f"Each unit is a cap_mim_m3_1 of {section['unit_size_um']:g} um, {bank.unit * 1e15:.3f} fF, the array's "
+        f"own unit, so that the kit's capacitor corner scales the array and the bank alike. Each switch is an "
+        f"nfet_01v8 of {section['switch_w_um']:g} / {section['switch_l_um']:g} um.\n")
+    rows = []
+    for slot, entry in selection_table.slots.items():
+        for index, charge in enumerate(entry["charges"]):
+            rows.append((slot, f"``{compensation.path_text(index, slot)}``", f"{charge * 1e15:.2f}",
+                         int(entry["sinks"][index]), int(entry["sources"][index]),
+                         f"{entry['remainders'][index] * 1e15:+.3f}"))
+    text.append(table(("Slot", "Prefix", "Array, fC", "Sinks", "Sources", "Remainder, fC"), rows) + "\n")
+    text.append(
+        "At each corner the array's charge follows that corner's measured parasitic, the array's and the "
+        "cells' charge follow the kit's MIM unit at that corner, and the switches follow that corner's gate "
+        "charge. The table stays as it was made. The remainder of each slot therefore carries the table's "
+        "quantisation, the spread of Cp and the switch charge.\n")
+    rows = []
+    for slot in bank.slots:
+        cells = []
+        for place in places:
+            values = found["results"][place.name]["remainders"][slot] * 1e15
+            cells.append(f"{values.min():+.2f} to {values.max():+.2f}")
+        rows.append((slot, *cells))
+    text.append(table(("Slot", *(f"{place.name}, fC" for place in places)), rows) + "\n")
+    text.append(
+        "With the table in place, the bookkeeping of the reference architecture runs again with the remainder "
+        "in place of the array's charge. Each corner takes its own buffer fit, string resistance, parasitic "
+        f"and VR_P (``{compensation.FITS.relative_to(compensation.ROOT)}``, buffer "
+        f"``{spec['buffer']['candidate']}``) and the spec's decoupling of {spec['buffer']['decoupling_pf']:g} pF. "
+        "At the reset each source cell that closed recharges from VR_P. The worst is over every pair of "
+        f"first and second paths, and the target is {compensation.TARGET_LSB:.2f} LSB.\n")
+    rows = []
+    for place in places:
+        result, without = found["results"][place.name], found["without"][place.name]
+        total = result["total"]
+        rows.append((place.name, f"{place.resistance:.1f} ohm, {place.inductance * 1e9:.1f} nH",
+                     f"{without['total']['magnitude']:.4f}", f"{total['magnitude']:.4f}", total["slot"],
+                     f"``{total['first']}``", f"``{total['second']}``", f"{result['vr_p']:.4f}",
+                     verdict(compensation.holds(total["magnitude"]))))
+    text.append(table(("Corner", "Buffer fit", "Without bank, LSB", "With bank, LSB", "Slot", "First path",
+                       "Second path to the slot", "VR_P alone", "Holds"), rows) + "\n")
+    text.append(
+        "The supply current takes every gate charge at the corner's own supply. The bank's sink charge and "
+        "source recharge are booked on top of the array's drawn charge, which bounds the current from above, "
+        "since a source cell's charge in fact replaces part of what the array draws. Each used cell's "
+        "switches turn on once a cycle, with an inverter of the same charge. The buffer's and the string's "
+        "currents come from the fits file.\n")
+    loads = list(next(iter(found["currents"].values())))
+    rows = [(load.capitalize(), *(f"{found['currents'][place.name][load]:.1f}" for place in places))
+            for load in loads]
+    rows.append(("Sum", *(f"{sum(found['currents'][place.name].values()):.1f}" for place in places)))
+    text.append(table(("Load, uA", *(place.name for place in places)), rows) + "\n")
+    text.append(
+        "The bank's area counts its units on a square lattice inside a ring of dummy units at the array's "
+        f"pitch, {compensation.CELL_SWITCH_AREA_UM2:g} um2 a cell for its switches, gates and control line, "
+        "an estimate until the bank is drawn, and a substrate guard ring. The other parts are the plan's "
+        "estimates, and the decoupling is taken at the densities of the decoupling density study.\n")
+    rows = [(part.capitalize(), f"{value:.4f}") for part, value in found["area"].items()]
+    rows.append(("Sum", f"{sum(found['area'].values()):.4f}"))
+    text.append(table(("Part", "Area, mm2"), rows) + "\n")
     return text
 
 

@@ -22,6 +22,12 @@ RES_HIGH_PO_LEAST_LENGTH_UM = 0.51
 # Sampling phase of the plan, section Operating point, ns
 SAMPLING_NS = 20.0
 
+# Bit slots of a conversion that a compensation bank can serve, the last comparison's excluded
+COMPENSATED_SLOTS = range(1, 11)
+
+# Units of a source cell, charged in parallel and stacked in series (the plan, section VR_P charge compensation)
+SOURCE_UNITS = 2
+
 # Default spec of the front end
 DEFAULT = {
     "unit": {
@@ -69,17 +75,31 @@ DEFAULT = {
         "unit_width_um": 2.85,
         "unit_length_um": 10.815,
     },
-    # The reference architecture study's choice: the best buffer's fit at ss_hot and a MIM bridge between the taps
+    # The compensation study's choice: the buffer's fit at ss_hot with the reference string at four times the
+    # plan's resistance, and a MIM bridge between the taps
     "buffer": {
-        "output_ohm": 24.2,
-        "inductance_nh": 19.6,
+        "candidate": "fvf_mirror",
+        "output_ohm": 28.3,
+        "inductance_nh": 23.7,
         "decoupling_pf": 150.0,
+        "string_scale": 4,
         "tap_decoupling_pf": 20.0,
         "tap_bridge_pf": 25.0,
         "vr_ad_buffer_ohm": 0.0,
         "coarse_reset": False,
         "coarse_gap_mv": 0.0,
         "handover_ns": 3.0,
+    },
+    # VR_P charge compensation bank: cells of drawn units per compensated slot, in the order of slots
+    "compensation": {
+        "enabled": True,
+        "slots": [1, 2, 3, 4, 5],
+        "unit_size_um": 3.0,
+        "source_units": 2,
+        "sink_cells": [7, 0, 8, 4, 3],
+        "source_cells": [0, 38, 8, 8, 6],
+        "switch_w_um": 0.42,
+        "switch_l_um": 0.15,
     },
     "pair": {
         "device": "sky130_fd_pr__nfet_01v8",
@@ -327,8 +347,12 @@ def _check_string(data):
 
 
 def _check_buffer(data):
+    candidate = data["buffer"]["candidate"]
+    if not isinstance(candidate, str) or not candidate.isidentifier():
+        raise SpecError("buffer.candidate", f"expected the name of a buffer of the study's deck, got {candidate!r}")
     _positive(data, "buffer.output_ohm")
     _positive(data, "buffer.decoupling_pf")
+    _integer(data, "buffer.string_scale")
     _positive(data, "buffer.tap_decoupling_pf")
 
     # Take 0 as no inductance, no bridge between the taps, and a VR_AD tap on the string alone
@@ -342,6 +366,56 @@ def _check_buffer(data):
     handover = _positive(data, "buffer.handover_ns")
     if handover >= SAMPLING_NS:
         raise SpecError("buffer.handover_ns", f"{handover} ns does not fall inside the {SAMPLING_NS} ns sampling phase")
+
+
+def _counts(data, field, length):
+    counts = data["compensation"][field.split(".")[1]]
+    if not isinstance(counts, list) or len(counts) != length:
+        raise SpecError(field, f"expected a list of {length} cell counts, one for each compensated slot")
+    for count in counts:
+        if isinstance(count, bool) or not isinstance(count, int):
+            raise SpecError(field, f"each count must be a whole number, got {count!r}")
+        if count < 0:
+            raise SpecError(field, f"each count must be 0 or more, got {count}")
+    return counts
+
+
+def _check_compensation(data):
+    section = data["compensation"]
+    if not isinstance(section["enabled"], bool):
+        raise SpecError("compensation.enabled", f"expected true or false, got {type(section['enabled']).__name__}")
+    slots = section["slots"]
+    if not isinstance(slots, list) or not slots:
+        raise SpecError("compensation.slots", "expected a list of slot numbers")
+    for slot in slots:
+        if isinstance(slot, bool) or not isinstance(slot, int):
+            raise SpecError("compensation.slots", f"each slot must be a whole number, got {slot!r}")
+        if slot not in COMPENSATED_SLOTS:
+            raise SpecError("compensation.slots", f"slot {slot} lies outside the slots "
+                            f"{COMPENSATED_SLOTS.start} to {COMPENSATED_SLOTS.stop - 1}")
+    if len(set(slots)) != len(slots):
+        raise SpecError("compensation.slots", f"slots {slots} repeat a slot")
+
+    # Check the unit as the array's units are checked
+    unit = _positive(data, "compensation.unit_size_um")
+    _on_grid(unit, "compensation.unit_size_um")
+    if unit < CAPM_MIN_WIDTH_UM:
+        raise SpecError("compensation.unit_size_um", f"{unit} um is below the kit's capm width of {CAPM_MIN_WIDTH_UM} um")
+    units = section["source_units"]
+    if isinstance(units, bool) or not isinstance(units, int) or units != SOURCE_UNITS:
+        raise SpecError("compensation.source_units", f"a source cell stacks {SOURCE_UNITS} units, got {units!r}")
+    sinks = _counts(data, "compensation.sink_cells", len(slots))
+    sources = _counts(data, "compensation.source_cells", len(slots))
+    if section["enabled"] and not sum(sinks) + sum(sources):
+        raise SpecError("compensation.enabled", "the bank is on but holds no cell")
+
+    # Check the switches against the kit's nfet
+    least = kit.MOS["sky130_fd_pr__nfet_01v8"]
+    for key, floor in (("switch_w_um", least["least_w_um"]), ("switch_l_um", least["least_l_um"])):
+        value = _positive(data, f"compensation.{key}")
+        _on_grid(value, f"compensation.{key}")
+        if value < floor - 1e-9:
+            raise SpecError(f"compensation.{key}", f"{value} um is below the kit's least nfet_01v8 of {floor} um")
 
 
 def _check_fingers(data, section):
@@ -419,6 +493,7 @@ def _check(data):
     _check_references(data)
     _check_string(data)
     _check_buffer(data)
+    _check_compensation(data)
     _check_pair(data)
     _check_mirror(data)
 

@@ -3,14 +3,20 @@
 import argparse
 import math
 import re
+import shlex
 import subprocess
 import sys
 import tempfile
 import threading
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy
+
+from vibrix import resistor
+from vibrix import spec as specs
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -19,9 +25,38 @@ from charge_probe import parse_figures  # noqa: E402
 
 LIBRARY = HERE / "vrp_buffer.sp"
 CORNER_LIBRARY = charge_probe.LIBRARY
+ROOT = HERE.parent.parent
 
-# Corners: section of the study library, supply, temperature
-CORNERS = {"tt": (1.8, 27.0), "ss_hot": (1.62, 125.0), "ff_cold": (1.98, -40.0)}
+
+class Condition(NamedTuple):
+    """Section of the study library, supply, temperature and VR_P set point"""
+
+    section: str
+    supply_v: float
+    temp_c: float
+    vr_p_v: float
+
+
+# The plan's VR_P, the set point of the three corners
+VR_P = specs.default["references"]["vr_p"]
+
+# Conditions: the reference study's corners, then the plan's crossings
+# The last two put VR_P at the ends of the plan's 0.5 to 0.6 V range, low
+# at 1.98 V and high at 1.62 V, until the replica that sets it is designed.
+CONDITIONS = {
+    "tt": Condition("tt", 1.8, 27.0, VR_P),
+    "ss_hot": Condition("ss_hot", 1.62, 125.0, VR_P),
+    "ff_cold": Condition("ff_cold", 1.98, -40.0, VR_P),
+    "ss_cold": Condition("ss_hot", 1.62, -40.0, VR_P),
+    "ff_hot": Condition("ff_cold", 1.62, 125.0, VR_P),
+    "ss_passives_low": Condition("ss_low", 1.62, 125.0, VR_P),
+    "ff_passives_high": Condition("ff_high", 1.98, -40.0, VR_P),
+    "ff_cold_vr_p_low": Condition("ff_cold", 1.98, -40.0, 0.50),
+    "ss_hot_vr_p_high": Condition("ss_hot", 1.62, 125.0, 0.60),
+}
+
+# Run the reference study's corners unless told otherwise
+DEFAULT_CONDITIONS = ("tt", "ss_hot", "ff_cold")
 
 # Bias currents fed from VDD into each candidate's bias ports, A
 # The follower gate VG comes from an ideal servo in every bench.
@@ -43,10 +78,12 @@ CANDIDATES = {
 # candidate.
 START_AT_SET_POINT = ("fvf_mirror_cascode",)
 
-# Set points and loads
-VR_P = 0.55
-STRING_UNITS = 8
-STRING_UNIT = "sky130_fd_pr__res_high_po w=2.85 l=10.815"
+# String of the default spec, at 1, 2 or 4 times its resistance at tt
+STRING = specs.default["string"]
+STRING_UNITS = STRING["units"]
+STRING_SCALES = (1, 2, 4)
+
+# Loads
 IMPEDANCE_PF = (0.0, 150.0, 200.0, 300.0)
 LOOP_PF = (100.0, 150.0, 200.0, 300.0, 500.0)
 EVENT_PF = (150.0, 200.0)
@@ -161,15 +198,39 @@ def series_fit(low_ohm, high_ohm, high_hz=FIT_HIGH_HZ):
     return low_ohm, reactance / (2 * math.pi * high_hz)
 
 
-def check_level(volts, where):
+def condition(name):
+    """Return the condition of a name; raise ValueError if there is none."""
+    if name not in CONDITIONS:
+        raise ValueError(f"unknown condition {name!r}; the probe has {', '.join(CONDITIONS)}")
+    return CONDITIONS[name]
+
+
+def run_label(name, scale):
+    """Return the label of a condition and string scale in file and figure names."""
+    return name if scale == 1 else f"{name}_string_x{scale}"
+
+
+def string_unit_length(scale):
+    """Return the unit length, um, that gives the string scale times its resistance at tt."""
+    if scale not in STRING_SCALES:
+        raise ValueError(f"string scale {scale!r} is not one of {', '.join(map(str, STRING_SCALES))}")
+    return resistor.unit_length_for(scale * STRING["total_ohm"], STRING_UNITS, STRING["unit_width_um"], STRING["sheet_ohm"])
+
+
+def string_unit(scale):
+    """Return the kit device and size of one string unit."""
+    return f"sky130_fd_pr__res_high_po w={STRING['unit_width_um']:g} l={string_unit_length(scale):g}"
+
+
+def check_level(volts, where, set_point):
     """Raise ValueError unless a run starts with VR_P at its set point."""
-    if abs(volts - VR_P) > VR_P_TOLERANCE_V:
-        raise ValueError(f"{where}: VR_P starts at {volts:.4f} V, {(volts - VR_P) * 1e3:+.2f} mV off its set point")
+    if abs(volts - set_point) > VR_P_TOLERANCE_V:
+        raise ValueError(f"{where}: VR_P starts at {volts:.4f} V, {(volts - set_point) * 1e3:+.2f} mV off its set point of {set_point:g} V")
 
 
-def check_operating_point(figures, supply):
+def check_operating_point(figures, supply, set_point):
     """Raise ValueError unless VR_P sits at its set point and VG lies between the supplies."""
-    check_level(figures["vr_p_v"], "operating point")
+    check_level(figures["vr_p_v"], "operating point", set_point)
     if not 0.0 < figures["gate_v"] < supply:
         raise ValueError(f"VG is {figures['gate_v']:.4g} V, outside the supplies 0 to {supply:g} V")
 
@@ -258,10 +319,11 @@ def extreme(results, candidate, pattern, largest, magnitude=False):
     return found[1], found[2], found[3]
 
 
-def bench_lines(candidate, tag, supply, picofarads, loop_v=0, loop_i=0, load=None):
+def bench_lines(candidate, tag, supply, set_point, scale, picofarads, loop_v=0, loop_i=0, load=None):
     """Return one copy of the bench: supply, buffer, bias, string, servo, decoupling and load."""
     node = f"vr_p_{tag}" if tag else "vr_p"
     vdd, gate = f"vdd_{tag}", f"vg_{tag}"
+    unit = string_unit(scale)
     bias = CANDIDATES[candidate]
     lines = [f"* Copy {tag or 'main'}"]
 
@@ -274,17 +336,17 @@ def bench_lines(candidate, tag, supply, picofarads, loop_v=0, loop_i=0, load=Non
 
     # Hang the string from VR_P, every unit's body on VSS
     taps = [node] + [f"string{unit}_{tag}" for unit in range(1, STRING_UNITS)] + [f"string_end_{tag}"]
-    for unit in range(STRING_UNITS):
-        lines.append(f"Xstring{unit}_{tag} {taps[unit]} {taps[unit + 1]} 0 {STRING_UNIT}")
+    for index in range(STRING_UNITS):
+        lines.append(f"Xstring{index}_{tag} {taps[index]} {taps[index + 1]} 0 {unit}")
     lines.append(f"Vstring_{tag} string_end_{tag} 0 dc 0")
 
     # Hold VR_P at its set point at DC only
     # The servo's 1 F integrator stands for an ideal replica bias. Its corner
     # sits below 1 kHz, so it takes no part in any AC figure or transient here.
-    lines.append(f"Eservo_{tag} servo_{tag} 0 vol='1e6 * ({VR_P} - v({node}))'")
+    lines.append(f"Eservo_{tag} servo_{tag} 0 vol='1e6 * ({set_point:g} - v({node}))'")
     lines.append(f"Rservo_{tag} servo_{tag} {gate} 1e6")
     lines.append(f"Cservo_{tag} {gate} 0 1")
-    start = f" v({node})={VR_P}" if candidate in START_AT_SET_POINT else ""
+    start = f" v({node})={set_point:g}" if candidate in START_AT_SET_POINT else ""
     lines.append(f".nodeset v({gate})=1.3{start}")
     if picofarads:
         lines.append(f"Cdecoupling_{tag} {node} 0 {picofarads:g}p")
@@ -293,26 +355,32 @@ def bench_lines(candidate, tag, supply, picofarads, loop_v=0, loop_i=0, load=Non
     return lines
 
 
-def small_signal_deck(candidate, corner, library, device_names, table_path):
-    """Return the deck of the operating point, output impedance and loop gain at one corner."""
-    supply, temperature = CORNERS[corner]
-    lines = [
-        f"* VR_P buffer {candidate}, small signal at {corner}",
-        f".lib {CORNER_LIBRARY} {corner}",
+def deck_head(candidate, analysis, name, scale, library):
+    """Return the first lines of a deck: title, library section, buffers and temperature."""
+    case = condition(name)
+    return [
+        f"* VR_P buffer {candidate}, {analysis} at {name}, string x{scale}",
+        f".lib {CORNER_LIBRARY} {case.section}",
         f".include {library}",
-        f".temp {temperature:g}",
+        f".temp {case.temp_c:g}",
         "",
     ]
+
+
+def small_signal_deck(candidate, name, library, device_names, table_path, scale=1):
+    """Return the deck of the operating point, output impedance and loop gain at one condition."""
+    supply, set_point = condition(name).supply_v, condition(name).vr_p_v
+    lines = deck_head(candidate, "small signal", name, scale, library)
 
     # Drive each output impedance copy with 1 A AC into VR_P
     for picofarads in IMPEDANCE_PF:
         tag = f"z{picofarads:g}"
-        lines += bench_lines(candidate, tag, supply, picofarads, load="Iprobe_{tag} 0 {node} dc 0 ac 1")
+        lines += bench_lines(candidate, tag, supply, set_point, scale, picofarads, load="Iprobe_{tag} 0 {node} dc 0 ac 1")
 
     # Inject voltage and current at the loop break, one copy each (Middlebrook)
     for picofarads in LOOP_PF:
-        lines += bench_lines(candidate, f"v{picofarads:g}", supply, picofarads, loop_v=1)
-        lines += bench_lines(candidate, f"i{picofarads:g}", supply, picofarads, loop_i=1)
+        lines += bench_lines(candidate, f"v{picofarads:g}", supply, set_point, scale, picofarads, loop_v=1)
+        lines += bench_lines(candidate, f"i{picofarads:g}", supply, set_point, scale, picofarads, loop_i=1)
 
     # Print the operating point of the bare copy
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
@@ -353,21 +421,15 @@ def small_signal_deck(candidate, corner, library, device_names, table_path):
     return "\n".join(lines), names, columns
 
 
-def step_deck(candidate, corner, library, table_path):
+def step_deck(candidate, name, library, table_path, scale=1):
     """Return the deck of the 10 uA load step into each decoupling."""
-    supply, temperature = CORNERS[corner]
-    lines = [
-        f"* VR_P buffer {candidate}, load step at {corner}",
-        f".lib {CORNER_LIBRARY} {corner}",
-        f".include {library}",
-        f".temp {temperature:g}",
-        "",
-    ]
+    supply, set_point = condition(name).supply_v, condition(name).vr_p_v
+    lines = deck_head(candidate, "load step", name, scale, library)
     step = f"pwl(0 0 {STEP_AT_S:g} 0 {STEP_AT_S + STEP_RISE_S:g} {STEP_A:g})"
     columns = []
     for picofarads in EVENT_PF:
         tag = f"s{picofarads:g}"
-        lines += bench_lines(candidate, tag, supply, picofarads, load="Istep_{tag} {node} 0 " + step)
+        lines += bench_lines(candidate, tag, supply, set_point, scale, picofarads, load="Istep_{tag} {node} 0 " + step)
         columns.append(f"v(vr_p_{tag})")
     stop = STEP_AT_S + STEP_WINDOW_S
     lines += [
@@ -407,18 +469,20 @@ def run_ngspice(deck_text, folder, stem, core):
     return result.stdout
 
 
-def small_signal(candidate, corner, library, folder, core):
-    """Return the operating point, impedance and loop figures of one candidate at one corner."""
+def small_signal(candidate, name, library, folder, core, scale=1):
+    """Return the operating point, impedance and loop figures of one candidate at one condition."""
+    case = condition(name)
+    stem = f"ac_{candidate}_{run_label(name, scale)}"
     device_names = devices(Path(library).read_text(), candidate)
-    table_path = Path(folder) / f"ac_{candidate}_{corner}.txt"
-    text, names, columns = small_signal_deck(candidate, corner, library, device_names, table_path)
-    output = run_ngspice(text, folder, f"ac_{candidate}_{corner}", core)
+    table_path = Path(folder) / f"{stem}.txt"
+    text, names, columns = small_signal_deck(candidate, name, library, device_names, table_path, scale)
+    output = run_ngspice(text, folder, stem, core)
     figures = parse_figures(output, names)
     table = parse_table(table_path.read_text(), columns)
     try:
-        check_operating_point(figures, CORNERS[corner][0])
+        check_operating_point(figures, case.supply_v, case.vr_p_v)
     except ValueError as error:
-        raise ValueError(f"{candidate} at {corner}: {error}") from None
+        raise ValueError(f"{candidate} at {run_label(name, scale)}: {error}") from None
 
     # Count the buffer and its bias apart from the string
     figures["buffer_ua"] = figures["supply_ua"] - figures["string_ua"]
@@ -439,14 +503,15 @@ def small_signal(candidate, corner, library, folder, core):
     return figures
 
 
-def step(candidate, corner, library, folder, core):
-    """Return the load-step figures of one candidate at one corner."""
-    table_path = Path(folder) / f"step_{candidate}_{corner}.txt"
-    text, columns = step_deck(candidate, corner, library, table_path)
-    run_ngspice(text, folder, f"step_{candidate}_{corner}", core)
+def step(candidate, name, library, folder, core, scale=1):
+    """Return the load-step figures of one candidate at one condition."""
+    stem = f"step_{candidate}_{run_label(name, scale)}"
+    table_path = Path(folder) / f"{stem}.txt"
+    text, columns = step_deck(candidate, name, library, table_path, scale)
+    run_ngspice(text, folder, stem, core)
     table = parse_table(table_path.read_text(), columns)
     for column in columns:
-        check_level(table[column][0], f"{candidate} at {corner}, {column}")
+        check_level(table[column][0], f"{candidate} at {run_label(name, scale)}, {column}", condition(name).vr_p_v)
     figures = {}
     for picofarads, column in zip(EVENT_PF, columns):
         for key, value in step_figures(table, column).items():
@@ -454,22 +519,206 @@ def step(candidate, corner, library, folder, core):
     return figures
 
 
-def event_run(candidate, corner, library, folder, core, events, name, picofarads, reset):
-    """Return the worst slot of one event file through one candidate at one corner."""
-    supply, temperature = CORNERS[corner]
+def event_run(candidate, condition_name, library, folder, core, scale, events, name, picofarads, reset):
+    """Return the worst slot of one event file through one candidate at one condition."""
+    case = condition(condition_name)
 
     # Drop the reset charge of VR_P when the run goes without it
     if not reset:
         events = charge_probe.load_events(events)
         events["reset"]["charges_c"]["VR_P"] = 0.0
-    circuit = [f".include {library}", *SOLVER] + bench_lines(candidate, "", supply, picofarads)
+    bench = bench_lines(candidate, "", case.supply_v, case.vr_p_v, scale, picofarads)
+    circuit = [f".include {library}", *SOLVER] + bench
     nodes = {"VR_P": "vr_p"}
-    text = charge_probe.deck(events, circuit, corner, nodes, temperature)
+
+    # Hand the charge probe the library section, which is its corner
+    text = charge_probe.deck(events, circuit, case.section, nodes, case.temp_c)
     measured = charge_probe.run(text, Path(folder) / f"events_{candidate}", core)
-    check_level(measured[charge_probe.figure_name("VR_P")], f"{candidate} at {corner}, {name}")
+    where = f"{candidate} at {run_label(condition_name, scale)}, {name}"
+    check_level(measured[charge_probe.figure_name("VR_P")], where, case.vr_p_v)
     slot, total, error = worst_slot(charge_probe.errors(events, measured, nodes))
     label = f"events_{name}_{picofarads:g}pf_{'reset' if reset else 'noreset'}"
     return {f"{label}_worst_lsb": total, f"{label}_worst_slot": slot, f"{label}_worst_mv": error * 1e3}
+
+
+# Fields of one fit in the fits file, in order
+FIT_TEXT = ("candidate", "condition", "section")
+FIT_FIELDS = (
+    *FIT_TEXT,
+    "vdd_v",
+    "temp_c",
+    "vr_p_v",
+    "string_scale",
+    "string_unit_length_um",
+    "buffer_ua",
+    "string_ua",
+    "fit_rs_ohm",
+    "fit_l_nh",
+    *(f"margin_{picofarads:g}pf_deg" for picofarads in LOOP_PF),
+    "least_margin_deg",
+)
+
+# Report the load step into this decoupling, when the step ran
+FITS_STEP_PF = 150.0
+STEP_FIELDS = tuple(f"step_{FITS_STEP_PF:g}pf_{key}" for key in ("peak_uv", "final_uv", "settle_ns"))
+FAILURE_FIELDS = ("candidate", "condition", "string_scale", "run", "message")
+SIGNIFICANT = 6
+
+
+def significant(value):
+    """Return a finite number rounded to the fits file's significant digits."""
+    number = float(value)
+    if not math.isfinite(number):
+        raise ValueError(f"{value!r} is not finite")
+    return float(f"{number:.{SIGNIFICANT}g}")
+
+
+def fit_row(candidate, name, scale, figures):
+    """Return the fits-file row of one candidate at one condition and string scale."""
+    case = condition(name)
+    row = {
+        "candidate": candidate,
+        "condition": name,
+        "section": case.section,
+        "vdd_v": significant(case.supply_v),
+        "temp_c": significant(case.temp_c),
+        "vr_p_v": significant(case.vr_p_v),
+        "string_scale": scale,
+        "string_unit_length_um": significant(string_unit_length(scale)),
+    }
+    for field in ("buffer_ua", "string_ua", "fit_rs_ohm", "fit_l_nh"):
+        row[field] = significant(figures[field])
+
+    # Take the least margin over the loads from the rounded margins, so that the file agrees with itself
+    margins = [significant(figures[f"loop_{picofarads:g}pf_margin_deg"]) for picofarads in LOOP_PF]
+    for picofarads, margin in zip(LOOP_PF, margins):
+        row[f"margin_{picofarads:g}pf_deg"] = margin
+    row["least_margin_deg"] = min(margins)
+    if all(field in figures for field in STEP_FIELDS):
+        for field in STEP_FIELDS:
+            row[field] = significant(figures[field])
+    return row
+
+
+def toml_value(value):
+    """Return a string, integer or float as TOML."""
+    if isinstance(value, str):
+        # Escape quotes, backslashes and control characters, which TOML does not take raw
+        escaped = []
+        for character in value:
+            if character in '"\\':
+                escaped.append("\\" + character)
+            elif ord(character) < 0x20 or ord(character) == 0x7F:
+                escaped.append(f"\\u{ord(character):04x}")
+            else:
+                escaped.append(character)
+        return '"' + "".join(escaped) + '"'
+    if isinstance(value, bool):
+        raise ValueError(f"{value!r} has no place in the fits file")
+    if isinstance(value, int):
+        return str(value)
+    text = f"{significant(value):.{SIGNIFICANT}g}"
+
+    # Give whole numbers a point, so that they read back as floats
+    return text if any(mark in text for mark in ".e") else text + ".0"
+
+
+def recorded(argv):
+    """Return the arguments of a run without the scratch folder and the cores, which name this machine."""
+    kept, skip = [], False
+    for argument in argv:
+        if skip:
+            skip = False
+            continue
+        if argument in ("--folder", "--cores"):
+            skip = True
+            continue
+        if argument.startswith(("--folder=", "--cores=")):
+            continue
+        kept.append(argument)
+    return kept
+
+
+def write_fits(path, rows, failures, command):
+    """Write the fits file: a generated header, one [[fit]] per row, one [[failure]] per failed run."""
+    lines = [
+        "# VR_P buffer fits",
+        "# Generated by benches/studies/buffer_probe.py. Run it again rather than editing this file.",
+        f"# Command: {command}",
+    ]
+    for table, entries, fields in (("fit", rows, FIT_FIELDS + STEP_FIELDS), ("failure", failures, FAILURE_FIELDS)):
+        for entry in entries:
+            lines += ["", f"[[{table}]]"]
+            lines += [f"{field} = {toml_value(entry[field])}" for field in fields if field in entry]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def _checked_entry(entry, required, optional, where):
+    """Return an entry with its fields checked for presence and type; raise ValueError if bad."""
+    if not isinstance(entry, dict):
+        raise ValueError(f"{where} is not a table")
+    missing = [field for field in required if field not in entry]
+    if missing:
+        raise ValueError(f"{where} has no {', '.join(missing)}")
+    unknown = sorted(set(entry) - set(required) - set(optional))
+    if unknown:
+        raise ValueError(f"{where} has unknown fields {', '.join(unknown)}")
+    present = [field for field in optional if field in entry]
+    if present and len(present) != len(optional):
+        raise ValueError(f"{where} has only part of {', '.join(optional)}")
+    for field, value in entry.items():
+        if field in FIT_TEXT or field in ("run", "message"):
+            if not isinstance(value, str) or not value:
+                raise ValueError(f"{where}: {field} is not a name: {value!r}")
+        elif field == "string_scale":
+            if isinstance(value, bool) or not isinstance(value, int) or value not in STRING_SCALES:
+                raise ValueError(f"{where}: string_scale {value!r} is not one of {', '.join(map(str, STRING_SCALES))}")
+        elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{where}: {field} is not a finite number: {value!r}")
+    return entry
+
+
+def read_fits(path):
+    """Return the fits and failures of a fits file; raise ValueError if it is missing or bad."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise ValueError(f"{path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path} is not TOML: {error}") from None
+    unknown = sorted(set(data) - {"fit", "failure"})
+    if unknown:
+        raise ValueError(f"{path} has unknown tables {', '.join(unknown)}")
+    fits, failures = data.get("fit", []), data.get("failure", [])
+    if not isinstance(fits, list) or not isinstance(failures, list):
+        raise ValueError(f"{path}: fit and failure must be arrays of tables")
+    if not fits:
+        raise ValueError(f"{path} has no fit")
+
+    # Check each fit against the condition table and its own margins
+    seen = set()
+    for index, entry in enumerate(fits):
+        where = f"{path} fit {index + 1}"
+        _checked_entry(entry, FIT_FIELDS, STEP_FIELDS, where)
+        try:
+            case = condition(entry["condition"])
+        except ValueError as error:
+            raise ValueError(f"{where}: {error}") from None
+        expected = {"section": case.section, "vdd_v": significant(case.supply_v),
+                    "temp_c": significant(case.temp_c), "vr_p_v": significant(case.vr_p_v)}
+        for field, value in expected.items():
+            if entry[field] != value:
+                raise ValueError(f"{where}: {field} is {entry[field]!r}, but {entry['condition']} has {value!r}")
+        least = min(entry[f"margin_{picofarads:g}pf_deg"] for picofarads in LOOP_PF)
+        if entry["least_margin_deg"] != least:
+            raise ValueError(f"{where}: least_margin_deg is {entry['least_margin_deg']!r}, but the least margin is {least!r}")
+        key = (entry["candidate"], entry["condition"], entry["string_scale"])
+        if key in seen:
+            raise ValueError(f"{where} repeats {key}")
+        seen.add(key)
+    for index, entry in enumerate(failures):
+        _checked_entry(entry, FAILURE_FIELDS, (), f"{path} failure {index + 1}")
+    return {"fit": fits, "failure": failures}
 
 
 class Cores:
@@ -489,36 +738,70 @@ class Cores:
         return self.local.core
 
 
+def parse_scales(text):
+    """Return the string scales of a comma-separated option; raise ValueError if bad."""
+    scales = []
+    for field in text.split(","):
+        try:
+            scale = int(field)
+        except ValueError:
+            raise ValueError(f"string scale {field!r} is not a whole number") from None
+        if scale not in STRING_SCALES:
+            raise ValueError(f"string scale {scale} is not one of {', '.join(map(str, STRING_SCALES))}")
+        if scale in scales:
+            raise ValueError(f"string scale {scale} is given twice")
+        scales.append(scale)
+    return scales
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Probe VR_P buffer candidates at the reference study's corners.")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(description="Probe VR_P buffer candidates at the reference study's conditions.")
     parser.add_argument("--candidates", default=",".join(CANDIDATES), help="comma-separated subcircuits of the library")
-    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--conditions", "--corners", dest="conditions", default=",".join(DEFAULT_CONDITIONS),
+                        help=f"comma-separated conditions of {', '.join(CONDITIONS)}")
+    parser.add_argument("--string-scale", default="1",
+                        help="comma-separated multiples of the string's resistance at tt, each 1, 2 or 4")
     parser.add_argument("--library", default=str(LIBRARY))
     parser.add_argument("--events", default="none", help="folder of charge-event files (JSON), or 'none'")
     parser.add_argument("--reset", choices=("with", "without", "both"), default="with",
                         help="run the events with VR_P's reset charge, without it, or both")
     parser.add_argument("--cores", default="2,3", help="cores for taskset, one ngspice run on each at a time")
     parser.add_argument("--folder", default=None, help="folder for decks and logs, a temporary one by default")
+    parser.add_argument("--fits", default=None, help="TOML file to write the fits of every run to")
     arguments = parser.parse_args(argv)
 
     # Check the inputs
     candidates = arguments.candidates.split(",")
-    corners = arguments.corners.split(",")
+    conditions = arguments.conditions.split(",")
     for candidate in candidates:
         if candidate not in CANDIDATES:
             raise SystemExit(f"buffer_probe: unknown candidate {candidate!r}")
-    for corner in corners:
-        if corner not in CORNERS:
-            raise SystemExit(f"buffer_probe: unknown corner {corner!r}")
+    for name in conditions:
+        try:
+            condition(name)
+        except ValueError as error:
+            raise SystemExit(f"buffer_probe: {error}") from None
+    try:
+        scales = parse_scales(arguments.string_scale)
+    except ValueError as error:
+        raise SystemExit(f"buffer_probe: {error}") from None
     library = Path(arguments.library).resolve()
     event_files = []
     if arguments.events != "none":
         event_files = sorted(Path(arguments.events).glob("*.json"))
         if not event_files:
             raise SystemExit(f"buffer_probe: no event file in {arguments.events}")
+
+        # Refuse sections that the charge probe does not run
+        for name in conditions:
+            if condition(name).section not in charge_probe.CORNERS:
+                raise SystemExit(f"buffer_probe: the charge probe has no corner {condition(name).section!r} for {name}")
     events = {path.stem: charge_probe.load_events(path) for path in event_files}
     resets = {"with": (True,), "without": (False,), "both": (True, False)}[arguments.reset]
     cores = Cores(arguments.cores.split(","))
+    for scale in scales:
+        progress(f"string x{scale}: {STRING_UNITS} units of {string_unit(scale)}")
 
     with tempfile.TemporaryDirectory(prefix="buffer_probe_") as scratch:
         folder = Path(arguments.folder or scratch)
@@ -527,46 +810,82 @@ def main(argv=None):
         # List the runs
         jobs = []
         for candidate in candidates:
-            for corner in corners:
-                jobs.append((candidate, corner, small_signal, ()))
-                jobs.append((candidate, corner, step, ()))
-                for name, content in events.items():
-                    for picofarads in EVENT_PF:
-                        for reset in resets:
-                            jobs.append((candidate, corner, event_run, (content, name, picofarads, reset)))
+            for scale in scales:
+                for name in conditions:
+                    jobs.append((candidate, name, scale, small_signal, ()))
+                    jobs.append((candidate, name, scale, step, ()))
+                    for event_name, content in events.items():
+                        for picofarads in EVENT_PF:
+                            for reset in resets:
+                                jobs.append((candidate, name, scale, event_run, (content, event_name, picofarads, reset)))
 
         # Run them, one ngspice run per core at a time
+        # Keep a failed run's message and go on, so that one starved buffer does not hide the other rows.
         def work(job):
-            candidate, corner, function, extra = job
-            progress(f"running {function.__name__} of {candidate} at {corner} {' '.join(str(item) for item in extra[1:])}")
-            return candidate, corner, function(candidate, corner, library, folder, cores.core(), *extra)
+            candidate, name, scale, function, extra = job
+            label = run_label(name, scale)
+            progress(f"running {function.__name__} of {candidate} at {label} {' '.join(str(item) for item in extra[1:])}")
+            try:
+                if function is event_run:
+                    figures = function(candidate, name, library, folder, cores.core(), scale, *extra)
+                else:
+                    figures = function(candidate, name, library, folder, cores.core(), scale)
+            except (ValueError, RuntimeError) as error:
+                progress(f"FAILED {function.__name__} of {candidate} at {label}: {error}")
+                return job, None, str(error)
+            return job, figures, None
 
         results = {}
+        runs = {}
+        failures = []
         with ThreadPoolExecutor(max_workers=len(cores.cores)) as pool:
-            for candidate, corner, figures in pool.map(work, jobs):
-                results.setdefault((candidate, corner), {}).update(figures)
+            for (candidate, name, scale, function, extra), figures, error in pool.map(work, jobs):
+                if error is not None:
+                    failures.append({"candidate": candidate, "condition": name, "string_scale": scale,
+                                     "run": function.__name__, "message": error.replace(str(folder), "FOLDER")})
+                    continue
+                label = run_label(name, scale)
+                runs[(candidate, label)] = (name, scale)
+                results.setdefault((candidate, label), {}).update(figures)
 
     # Print the figures
-    for (candidate, corner), figures in results.items():
+    for (candidate, label), figures in results.items():
         for name, value in figures.items():
-            print(f"{candidate}_{corner}_{name} = {value:.6g}")
+            print(f"{candidate}_{label}_{name} = {value:.6g}")
 
-    # Print each candidate's worst corner of the rows
+    # Write one fit for each run whose small signal went through
+    if arguments.fits:
+        rows = []
+        for (candidate, label), figures in results.items():
+            name, scale = runs[(candidate, label)]
+            if "fit_rs_ohm" in figures:
+                rows.append(fit_row(candidate, name, scale, figures))
+        relative = Path(__file__).resolve().relative_to(ROOT)
+        write_fits(arguments.fits, rows, failures, shlex.join(["python", str(relative), *recorded(argv)]))
+        progress(f"wrote {len(rows)} fits and {len(failures)} failures to {arguments.fits}")
+
+    # Stop before the summaries when a run failed, since they would leave it out
+    if failures:
+        for failure in failures:
+            progress(f"failed: {failure['run']} of {failure['candidate']} at {run_label(failure['condition'], failure['string_scale'])}")
+        raise SystemExit(f"buffer_probe: {len(failures)} of {len(jobs)} runs failed, so no summary is printed")
+
+    # Print each candidate's worst condition of the rows
     for candidate in candidates:
         for label, pattern, largest in SUMMARIES:
-            value, corner, name = extreme(results, candidate, pattern, largest)
+            value, where, name = extreme(results, candidate, pattern, largest)
             print(f"{candidate}_{label} = {value:.6g}")
-            progress(f"{label} of {candidate}: {corner} {name}")
+            progress(f"{label} of {candidate}: {where} {name}")
 
-        # Print the worst event figure over corners and files
+        # Print the worst event figure over conditions and files
         for picofarads in EVENT_PF:
             for reset in [("noreset", "reset")[flag] for flag in resets] if events else ():
                 pattern = re.compile(rf"events_(\w+)_{picofarads:g}pf_{reset}_worst_lsb")
-                value, corner, name = extreme(results, candidate, pattern, True, magnitude=True)
-                slot = results[(candidate, corner)][name.replace("_lsb", "_slot")]
+                value, where, name = extreme(results, candidate, pattern, True, magnitude=True)
+                slot = results[(candidate, where)][name.replace("_lsb", "_slot")]
                 print(f"{candidate}_worst_{picofarads:g}pf_{reset}_lsb = {value:.6g}")
                 print(f"{candidate}_worst_{picofarads:g}pf_{reset}_slot = {slot:.6g}")
-                progress(f"worst event of {candidate} into {picofarads:g} pF with {reset}: {corner} {name}")
+                progress(f"worst event of {candidate} into {picofarads:g} pF with {reset}: {where} {name}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,13 @@
+# A fit whose output resistance is a word
+[[fit]]
+candidate = "made_up"
+condition = "tt"
+string_scale = 1
+vdd_v = 1.8
+temp_c = 27
+vr_p_v = 0.55
+buffer_ua = 100.0
+string_ua = 50.0
+fit_rs_ohm = "low"
+fit_l_nh = 5.0
+least_margin_deg = 60.0

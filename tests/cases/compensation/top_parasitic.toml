@@ -1,0 +1,8 @@
+# Top-plate parasitics of two corners, written for the compensation tests
+[[corner]]
+name = "tt"
+top_plate_fraction = 0.08
+
+[[corner]]
+name = "ss_hot"
+top_plate_fraction = 0.08

@@ -1,0 +1,4 @@
+# A buffer named by a number
+# field: buffer.candidate
+[buffer]
+candidate = 3

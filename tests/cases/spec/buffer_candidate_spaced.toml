@@ -1,0 +1,4 @@
+# A buffer name with a space
+# field: buffer.candidate
+[buffer]
+candidate = "fvf mirror"
