@@ -130,7 +130,7 @@ The review of the first capacitor array found two more cases.
    * - 17
      - The sizing report judged the claim that charge averaging halves the ripple by the VR_P coupling alone, which is 1.00 at equal steps. The ripple that reaches the output is the VR_P error times the coupling, and the error comes from the charge that each step moves through VR_P.
      - moderate
-     - The sizing code keeps the charge of VR_P, VR_CM, VR_AD and VSS in every slot of every path, and judges the claim by the VR_P error times the coupling at every slot end, through the first-order buffer of the spec. At the plan's 40 ohm and 150 pF BCA-SS left 0.406 times the worst of conventional steps of equal size, and at the chosen buffer's 24.2 ohm it leaves 0.444, so the claim holds. Row R2 gives how it depends on the buffer. The coupling ratio (1.00) and the ratio against the doubled step of the reference paper (0.105 at the chosen buffer) stand beside it in the sizing report.
+     - The sizing code keeps the charge of VR_P, VR_CM, VR_AD and VSS in every slot of every path, and judges the claim by the VR_P error times the coupling at every slot end, through the first-order buffer of the spec. At the plan's 40 ohm and 150 pF BCA-SS left 0.406 times the worst of conventional steps of equal size, and at the spec's buffer, 28.3 ohm since the compensation study, it leaves 0.431, so the claim holds. Row R2 gives how it depends on the buffer. The coupling ratio (1.00) and the ratio against the doubled step of the reference paper (0.099 at the spec's buffer) stand beside it in the sizing report.
      - ``test_msb_charge_at_no_parasitic_by_hand`` (3.61 Cu VR_P returned against 6.99 drawn), ``test_default_design_halves_the_ripple``; later the ripple bench (``vibrix:stretch:ripple_ratio``).
    * - 18
      - A deleted inner dummy in a corner slot of the 24 by 24 grid left the ring complete, LVS unchanged and the own rules passing, while two signal units lost a neighbour.
@@ -155,8 +155,8 @@ The review of the reference found three more cases before any reference cell was
    * - 19
      - With the plan's 40 ohm and 150 pF, VR_P alone leaves 0.29 LSB at a slot end over every pair of paths with the previous reset, against the references' 0.15 LSB share of the settling row, and a plain follower needs about 400 uA for 12 ohm at 125 C.
      - serious
-     - None that holds the share inside the current row. The best buffer found, a flipped follower whose drain drives a mirrored nfet push, takes 171 uA with its bias and leaves 0.29 LSB at ss_hot with 150 pF (0.24 LSB with 200 pF, over the area row). Its output behaves as 24.2 ohm in series with 19.6 nH at ss_hot, and the share needs about 5 nH, which took more than three times the current in the recorded attempts. The spec's ``[buffer]`` section holds this design. Compensating the VR_P charge of the first five steps would hold the share (0.054 LSB at ss_hot by bookkeeping) and is left to a later review of the architecture.
-     - The reference architecture study: the grid of ``vibrix.reference_study``, ``test_grid_point_against_the_switch_level_deck``, ``test_buffer_inductance_by_hand``, and the buffer probe at three corners. The settling bench stays open (``frontend:spec:settling``).
+     - None that holds the share inside the current row. The best buffer found, a flipped follower whose drain drives a mirrored nfet push, takes 171 uA with its bias and leaves 0.29 LSB at ss_hot with 150 pF (0.24 LSB with 200 pF, over the area row). Its output behaves as 24.2 ohm in series with 19.6 nH at ss_hot, and the share needs about 5 nH, which took more than three times the current in the recorded attempts. The reference architecture study kept this design. The review of the compensation (findings 22 to 24) then added a bank that compensates the VR_P charge of the first steps, and the compensation study chose the buffer again with it.
+     - The reference architecture study: the grid of ``vibrix.reference_study``, ``test_grid_point_against_the_switch_level_deck``, ``test_buffer_inductance_by_hand``, and the buffer probe at three corners; the compensation study for rows 22 to 24. The settling bench stays open (``frontend:spec:settling``).
    * - 20
      - The reset droop was bounded at the sampling edge, where it cancels, and the reset's 0.70 pC left a probe follower 1 mV low at slot 2 (0.70 LSB).
      - serious
@@ -186,7 +186,7 @@ Findings of the reference architecture study
      - The bookkeeping takes R in series with L, fitted to the buffer's impedance at 1 and 100 MHz, and then lies within about 5% of the transistor probe. The spec's ``[buffer]`` holds both.
      - ``test_buffer_inductance_by_hand``; the buffer probe's fit against the bookkeeping in the reference architecture study.
    * - R2
-     - The claim that charge averaging halves the ripple depends on the buffer's speed. Against conventional steps of equal size it gives 0.406 at the plan's 40 ohm and 150 pF, 0.444 at the chosen buffer's 24.2 ohm, and 0.534 at 17.1 ohm, where the claim fails.
+     - The claim that charge averaging halves the ripple depends on the buffer's speed. Against conventional steps of equal size it gives 0.406 at the plan's 40 ohm and 150 pF, 0.444 at the first chosen buffer's 24.2 ohm, 0.431 at the spec's 28.3 ohm, and 0.534 at 17.1 ohm, where the claim fails.
      - moderate
      - None yet, because the ripple row is a stretch row. The sizing report judges the claim at the spec's buffer.
      - ``test_default_design_halves_the_ripple``; later the ripple bench at three corners (``vibrix:stretch:ripple_ratio``).
@@ -200,6 +200,81 @@ Findings of the reference architecture study
      - moderate
      - The harness raises on an aborted analysis.
      - ``tests/test_charge_probe.py`` with the case ``timestep_abort.sp``.
+
+Findings of the review of the compensation
+------------------------------------------
+
+The review of the VR_P charge compensation found three cases before the bank was designed. The compensation study, a section of the reference architecture study, covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 22
+     - Compensation units charged from VDD do not track VR_P. On the path ``++++++++++`` at VR_P 0.6 V and 1.62 V they left 33 fC of the B3r step's 130.9 fC at slot 2, 0.093 LSB behind the ss_hot fit, and 0.112 LSB at 1.98 V with VR_P at 0.5 V.
+     - serious
+     - Every charge of the bank scales with VR_P: a sink cell takes C VR_P and a source cell gives C VR_P / 2, and the selection table comes from the extracted array's top-plate parasitic. The bookkeeping runs at the corners and the crossings, with 1.98 V at VR_P 0.5 V and 1.62 V at VR_P 0.6 V, where the chosen design leaves 0.053 and 0.089 LSB.
+     - ``test_slot_one_by_hand``, ``test_slot_two_by_hand_at_a_higher_vr_p``, ``test_mim_corner_scales_the_charges_but_not_the_lsb``; ``python -m vibrix.compensation`` at nine conditions; the bank probe's cell-charge runs and its event runs at ``ff_cold_vr_p_low`` and ``ss_hot_vr_p_high`` (0.053 and 0.092 LSB).
+   * - 23
+     - The current budget counted the compensation bank as a saving, and took every C V f at 1.8 V.
+     - moderate
+     - The bank's sink charge, source recharge and switch gate charge are booked on top of the array's drawn charge, and every gate charge at the corner's own supply. The bank costs 16 to 19 uA, and with the plan's 11 kohm string the chosen buffer books 310.0 uA at ff_cold. The reference string at four times its resistance brings it to 265.1 uA. ``fvf_ab`` books 229 to 260 uA but misses the target (row C1).
+     - ``test_bank_current_by_hand``; the sizing report's section VR_P charge compensation; later the current bench (``frontend:spec:supply_current``).
+   * - 24
+     - The bank had no room for its dummy ring in the area budget.
+     - minor (stretch row)
+     - The bank is booked with its dummy ring, a guard ring and its switches: 142 units, 0.0064 mm2. The review's 31 units counted a source cell's charge per unit as a sink's, but a source gives a quarter of it per unit of MIM, and slot 2 alone takes 76 units. The VR_P decoupling stays at 150 pF (row C1), so the front end comes to 0.0552 mm2 against the 0.05 mm2 stretch row.
+     - ``test_bank_area_by_hand``; the sizing report's area table; later the drawn bank and the area row (``vibrix:cell:compensation_bank``, ``vibrix:stretch:area``).
+
+Findings of the compensation study
+----------------------------------
+
+These rows come from designing the bank, from its transistor probe and from choosing the buffer again. Row C4 is a change of the architecture and gets a row of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - ``fvf_ab`` with 150 pF and the string at twice its resistance holds the target as fitted (0.081 LSB, probe 0.088 LSB) at the least current, 229 uA. With 20% less R it reaches 0.256 LSB and with 25% more L 0.185 LSB, and with the plan's string or the four-times string it misses as fitted (0.108 and 0.141 LSB). Its figure rests on where its ringing falls against the slot ends.
+     - serious
+     - A design must also hold 0.10 LSB with its fitted R or L 20% lower or 25% higher. Of the designs that do, ``fvf_mirror`` with 150 pF and the string at four times its resistance takes the least current (0.094 LSB at worst with the fit changed).
+     - ``test_fit_margin_takes_the_worst_change``, ``test_pick_takes_least_current_then_least_area``; ``python -m vibrix.compensation --choose``.
+   * - C2
+     - Both buffers starve at ss, 1.62 V and -40 C. The follower's drain sits only 52 to 84 mV above VR_P, ``fvf_mirror`` with the plan's string finds no working operating point, and with the 44 kohm string the probe gives 1.70 LSB with the bank and 1.14 LSB without it.
+     - serious
+     - None in this study, which draws no buffer. The buffer cell with its replica must give the follower headroom at slow and cold, for example by a lower VR_P there, which the plan's 0.5 V allows. The crossing stays listed.
+     - The failure entry of ``benches/studies/buffer_fits.toml``; the bank probe at ``ss_cold``; later the reference bench at the crossings (``vibrix:crossing:slow_cold``).
+   * - C3
+     - The first model of a sink cell took C VR_P less half a switch's gate charge, as the turn-on of its VR_P switch alone would give. The cell-charge run found the sink taking 0.17 fC more than C VR_P at tt, because its VSS switch dumps channel charge on the unit as it opens and VR_P refills it.
+     - minor
+     - Both cells take half a switch's gate charge from VR_P. The model lies within 2% of the devices at tt and ss_hot and within 6% at the fast corners.
+     - ``test_cell_charges_by_hand``; ``bank_probe.py --cell-charge`` at nine conditions.
+   * - C4
+     - The plan's source cell lets its upper unit's top rise to 2 VR_P and then joins it to VR_P, so two of its switches work on VR_P and a node reaches 1.2 V.
+     - change of the architecture
+     - The upper unit's top is wired to VR_P, and the stacking switch joins the two units in the slot. The charge is the same, no node rises above VR_P, and only one switch of the cell works on VR_P.
+     - ``bank_probe.py --cell-charge`` (10.866 fC of recharge at tt against 10.915 fC of C VR_P); the bank probe's voltage check.
+   * - C5
+     - At 1.98 V no device may see more than 1.98 V between two terminals. An unselected source cell's upper unit couples VR_P's fall at the reset, about 43 mV/ns, into its bottom node, which S2 holds 1 to 2 mV below VSS while S2's gate sits at VDD. The bank probe reads up to 1.9820 V between that switch's gate and drain, for about 0.2 ns.
+     - minor
+     - None yet, and the miss stays listed. The dip is the switch's resistance times the unit's coupled current, so a wider switch only shrinks it, and every switch whose grounded side a falling node couples below VSS shows the same, the DAC's VSS switches included. The probe reads only the largest voltage over the run, not the settled level of each phase.
+     - ``bank_probe.py --voltage-check`` at ``ff_cold``, ``ff_passives_high`` and ``ff_cold_vr_p_low`` on the chosen design's eight event files (24 runs, all above 1.98 V by 0.8 to 2.0 mV).
+   * - C6
+     - The reference study's bookkeeping took every charge at the typical MIM unit. The kit's unit is 18% larger at the high capacitor corner and 16% smaller at the low one, and at a fixed decoupling the error grows with it.
+     - moderate
+     - The compensation bookkeeping scales the array's and the bank's charges by the kit's unit at each condition, which the gate-charge deck measures, and keeps the LSB. The decoupling is taken at its least, 150 pF.
+     - ``test_mim_corner_scales_the_charges_but_not_the_lsb``; the bank probe, whose array charges follow the same unit.
 
 Finding of the linearity bench
 ------------------------------

@@ -5,7 +5,7 @@ The array's bottom plates hang on three references. VR_P comes from a buffer, an
 
 The design review found that the plan's numbers miss that share (its findings 19 to 21). This study finds out which buffer, decoupling, reset source, tap drive and split of the conversion period come closest, first by bookkeeping over every code path and then by probes with the kit's models. No reference cell is drawn here.
 
-The result in short: no candidate holds the 0.15 LSB share inside the current row. The best buffer found within the current row leaves VR_P alone at 0.29 LSB at ss_hot, and the section on the choice gives the design that this study keeps and what would close the gap.
+The result in short: no candidate holds the 0.15 LSB share inside the current row by drive alone. The best buffer found within the current row leaves VR_P alone at 0.29 LSB at ss_hot. A bank of MIM cells that compensates the VR_P charge of slots 1 to 5 at its source then brings the three references to 0.09 LSB or less at every corner and crossing but one, with the buffer and decoupling chosen again and the string at four times its resistance. The section VR_P charge compensation gives that design, which the spec holds.
 
 How the errors are counted
 --------------------------
@@ -218,8 +218,8 @@ Attempt                               Current,   L, tt / ss_hot 150 pF, LSB  200
 
 The current is the largest over the corners and the errors are the worst over the corners. The last two are outside the current row and miss the 45 deg margin, and they show that L falls only about as the current to the power -0.75. By that trend, which was not simulated, 5 nH at ss_hot would take about 1 mA.
 
-The choice
-----------
+The choice without compensation
+-------------------------------
 
 No candidate holds the references' 0.15 LSB share inside the current row. This study keeps the best combination that holds the current row and the area row, and records it in the spec's ``[buffer]`` section.
 
@@ -270,17 +270,195 @@ The decoupling takes 0.0134 mm2 for VR_P and 0.0074 mm2 for the two taps' pfets,
 What would close the gap
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The VR_P charge of each step is known from the decisions before the step, so it can be cancelled at its source. With ``fvf_mirror``'s fit, 150 pF and the chosen taps, the bookkeeping gives the following when the VR_P charge of the first steps is supplied by an ideal compensating charge instead of the buffer.
+The VR_P charge of each step is known from the decisions before the step, so it can be cancelled at its source. The section VR_P charge compensation below designs that bank, and its figures, each with its run, replace the first estimate that this section gave with an ideal compensating charge.
 
-=============================== ====== ====== =======
-Compensated steps               tt     ss_hot ff_cold
-=============================== ====== ====== =======
-None                            0.257  0.278  0.233
-Slots 1 to 3                    0.138  0.187  0.111
-Slots 1 to 5                    0.045  0.054  0.041
-=============================== ====== ====== =======
+VR_P charge compensation
+------------------------
 
-Compensating the first five steps would hold the share at every corner with the current buffer. It needs a small charge DAC of its own with its own errors, and it is not part of the plan, so this study names it and leaves it to a later review of the architecture. The other lever is current: about three times the buffer's, which the current row does not hold.
+The top plates float during the conversion, so the charge that a step moves through VR_P is fixed by the decisions up to and including that step. A bank of MIM cells on VR_P can therefore supply or absorb that charge in the step's own slot, and the buffer sees only what the bank leaves. The plan's target is 0.10 LSB or less for the three references together by bookkeeping at every corner and crossing, and 0.12 LSB in a transistor probe. This section designs the bank, chooses the buffer, the decoupling and the string again with the bank in place, and checks the result with the kit's devices. No cell is drawn here.
+
+The bank
+~~~~~~~~
+
+Every charge of the bank scales with VR_P, as the array's does, and no cell is charged from VDD (design review, finding 22).
+
+=========== ========================================================================================================
+Cell        Operation
+=========== ========================================================================================================
+Sink        One unit with its bottom plate on VSS. The reset switch holds its top on VSS during sampling and until the
+            cell is selected. At the close the reset switch opens and the select switch joins the top to VR_P, and the
+            cell takes C VR_P. At the next sampling phase the select switch opens and the reset switch closes again.
+Source      Two units. The lower unit's bottom plate is on VSS and the upper unit's top plate is wired to VR_P. During
+            sampling S1 ties the lower unit's top to VR_P and S2 the upper unit's bottom to VSS, so both charge to VR_P
+            in parallel. When the cell is selected, S1 and S2 open 0.1 ns before the close and S3 joins the lower
+            unit's top to the upper unit's bottom. The two units then stand in series between VSS and VR_P, their
+            middle falls to VR_P / 2, and the cell gives C VR_P / 2. At the next sampling phase S3 opens and S1 and S2
+            close, which draws C VR_P from VR_P.
+=========== ========================================================================================================
+
+The plan lets the upper unit's top rise to 2 VR_P and then joins it to VR_P. The charge is the same either way. With the top wired to VR_P, no node of the cell rises above VR_P and only S1 of each source cell switches on VR_P, so the design review records this as a change of the architecture. Each unit is the array's 3.0 um cap_mim_m3_1, so the kit's capacitor corner moves the array and the bank alike. Every switch is an nfet_01v8 of 0.42 / 0.15 um, and the selected cells close 0.4 ns into the slot, with the step's own first event. Each compensated slot has cells of its own, and its cells stay closed until the next sampling phase.
+
+``vibrix.compensation`` makes the selection table. For every compensated slot and every decision prefix it takes the charge that the array moves through VR_P from the sizing code's walk of the decision tree, and closes the sink and source cells whose charge comes nearest. On a tie it takes the fewest cells, and then the fewest source cells. A cell's charge includes half the gate charge of one switch, which a sink's reset switch dumps on its unit as it opens and VR_P then refills, and which a source's S1 dumps into VR_P as it opens. The table is made at tt, at VR_P 0.55 V and with the top-plate parasitic that the linearity bench measured on the extracted array. You print it, the remainder of every slot at every condition and the worst error at each with::
+
+    .venv/bin/python -m vibrix.compensation
+
+At another condition the table stays as it was made, and the bookkeeping takes that condition's parasitic, MIM unit, VR_P and switch charge. What remains of each slot is the table's quantisation, the spread of Cp and the switch charge. The bookkeeping then runs the reference study's network with the remainder in place of the array's charge, adds each used source cell's recharge and each used sink's opening to the reset, and takes the worst over every pair of first and second paths.
+
+Inputs
+~~~~~~
+
+Three generated files feed the bookkeeping. Each names its command in its first lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - File
+     - Contents
+     - Made by
+   * - benches/studies/top_parasitic.toml
+     - the top-plate parasitic of the extracted ``cdac_array``, the mean of the larger side over each corner's 40 linearity samples: 2.28%, 1.94% and 2.70% at tt, ss_hot and ff_cold
+     - ``python -m vibrix.compensation --parasitics-from build/signoff/frontend/spec/linearity`` after ``make check`` of this release
+   * - benches/studies/gate_charge.toml
+     - the gate charge per um of a driver, a sampling and a bank switch, and the capacitance of one MIM unit (19.845, 23.482 and 16.613 fF at tt, ss_hot and ff_cold), at every condition
+     - ``python benches/studies/gate_charge.py``
+   * - benches/studies/buffer_fits.toml
+     - R_s and L of each buffer candidate, its current and the string's, and its phase margins, at every condition and string resistance
+     - ``python benches/studies/buffer_probe.py --candidates fvf_ab,fvf_mirror --conditions`` (all nine) ``--string-scale 1,2,4 --fits benches/studies/buffer_fits.toml``
+
+The conditions are the three corners and the plan's crossings. The replica that sets VR_P is not designed yet, so the last two put VR_P at the ends of the plan's 0.5 to 0.6 V range, at the supply where each end does the most harm. The top-plate parasitic of each crossing is that of the corner with its capacitor corner.
+
+================= ================== ======== ======== ======
+Condition         Fets, passives     VDD, V   Temp, C  VR_P, V
+================= ================== ======== ======== ======
+tt                tt, nominal        1.8      27       0.55
+ss_hot            ss, high           1.62     125      0.55
+ff_cold           ff, low            1.98     -40      0.55
+ss_cold           ss, high           1.62     -40      0.55
+ff_hot            ff, low            1.62     125      0.55
+ss_passives_low   ss, low            1.62     125      0.55
+ff_passives_high  ff, high           1.98     -40      0.55
+ff_cold_vr_p_low  ff, low            1.98     -40      0.50
+ss_hot_vr_p_high  ss, high           1.62     125      0.60
+================= ================== ======== ======== ======
+
+The MIM unit is 18% larger at the high capacitor corner and 16% smaller at the low one. The array's and the bank's charges scale with it, while the LSB, a ratio of capacitances, stays. The reference study's bookkeeping took every charge at the typical unit, so its figures at ss_hot sit about 18% low against the ones here.
+
+Hand checks
+~~~~~~~~~~~
+
+``tests/test_compensation.py`` checks two slots by hand, each to 0.5 fC.
+
+* Slot 1 at Cp = 8% and VR_P 0.55 V: the MSB step moves TP by 16 Cu VR_P / (142 Cu x 1.08) and leaves 31 Cu on TP and 63 Cu on TN on VR_P, so the array returns 72.879 fC. A sink takes C VR_P and half the gate charge of a 0.42 um switch, 11.290 fC, and six of them leave -5.140 fC, which is the table's remainder.
+* Slot 2 on the path ``++`` at VR_P 0.6 V: the B3r step draws 120.0 fC at 0.55 V, 130.909 fC at 0.6 V. A source gives C VR_P / 2 less half a switch's gate charge, 5.744 fC. The table's 24 sources leave -6.935 fC by hand, and the code gives -6.960 fC.
+
+The cells against the kit's devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/studies/compensation_bank.sp`` holds the two cells with the kit's devices and ideal gate drivers, and ``benches/studies/bank_probe.py --cell-charge`` closes one sink and one source on an ideal VR_P and integrates its current. The run is ``bank_probe.py --events EVENTS --conditions all --cell-charge`` on the chosen design's event files.
+
+================= ================ ================ ================ ================
+Charge, fC        Sink, probe      Sink, model      Source, probe    Source, model
+================= ================ ================ ================ ================
+tt                11.080           11.290           -5.175           -5.082
+ss_hot            13.235           13.229           -6.217           -6.143
+ff_cold           9.115            9.579            -4.252           -4.126
+ss_hot_vr_p_high  14.462           14.396           -6.812           -6.738
+ff_cold_vr_p_low  8.230            8.758            -3.823           -3.702
+================= ================ ================ ================ ================
+
+The model lies within 2% of the devices at tt and ss_hot and within 6% at the fast corners, where the sink's select switch draws more channel charge as it closes. The first model took the sink's charge less half a switch's gate charge, as the turn-on of the select switch alone would give, and the cell-charge run showed the opposite sign (design review, row C3). At the next sampling phase the sink gives back 0.23 to 0.38 fC as its select switch opens, and a source recharges with 10.866 fC at tt against the 10.915 fC of C VR_P.
+
+How many slots
+~~~~~~~~~~~~~~
+
+For each design the bank covers slots 1 to k with the fewest cells that let every prefix take its nearest selection, and k grows from 1 until the three corners hold 0.10 LSB. With the chosen buffer and string below, the worst of the three corners falls as follows (``vibrix.compensation.design``, printed by ``--choose``).
+
+================ ====== ====== ====== ====== ====== ====== ======
+Slots 1 to k     1      2      3      4      5      6      7
+================ ====== ====== ====== ====== ====== ====== ======
+Worst, LSB       0.462  0.479  0.279  0.146  0.085  0.084  0.084
+================ ====== ====== ====== ====== ====== ====== ======
+
+Slots 6 and 7 move about 12 fC and 6 fC at most and add nothing that matters, because the worst then lies at slot 10 on the taps. The bank of slots 1 to 5 holds 22 sink and 60 source cells, 142 units, and the slot 2 sources alone take 76 of them. The sizing report, section VR_P charge compensation, prints the table with every prefix.
+
+Buffer, decoupling and string chosen again
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m vibrix.compensation --choose`` gives the fewest-slot bank of both buffers with 100 and 150 pF and with the string at one, two and four times its resistance. The current is the largest of the three corners, each at its own supply, and books the bank's sink charge and source recharge on top of the array's drawn charge, which bounds it from above. The area adds the bank, with its dummy ring, a guard ring and an estimate of 12 um2 a cell for its switches, to the plan's parts and the decoupling.
+
+================ ===== ====== ====== ====== =========== ============ ========= ========= ============
+Buffer           C, pF String Slots  Units  Worst, LSB  Fit changed, Current,  Area, mm2 Probe, worst
+                                                        LSB          uA                  of corners
+================ ===== ====== ====== ====== =========== ============ ========= ========= ============
+``fvf_ab``       100   1x     none   159    0.154       0.415        259.6     0.0516
+``fvf_ab``       100   2x     none   159    0.204       0.441        229.7     0.0516
+``fvf_ab``       100   4x     none   159    0.195       0.429        214.7     0.0516
+``fvf_ab``       150   1x     none   159    0.108       0.278        259.6     0.0561
+``fvf_ab``       150   2x     6      152    0.081       0.256        229.2     0.0560    0.088
+``fvf_ab``       150   4x     none   159    0.141       0.292        214.7     0.0561
+``fvf_mirror``   100   1x     5      142    0.080       0.089        310.0     0.0507
+``fvf_mirror``   100   2x     5      142    0.088       0.097        280.2     0.0507    0.087
+``fvf_mirror``   100   4x     5      142    0.092       0.101        265.1     0.0507    0.091
+``fvf_mirror``   150   1x     5      142    0.069       0.075        310.0     0.0552
+``fvf_mirror``   150   2x     5      142    0.076       0.083        280.2     0.0552    0.077
+``fvf_mirror``   150   4x     5      142    0.085       0.094        265.1     0.0552    0.087
+================ ===== ====== ====== ====== =========== ============ ========= ========= ============
+
+Where no bank of up to seven slots holds the target, the row gives the seven-slot bank. The probe ran the designs that hold the target and keep the current row, at the three corners on each design's eight event files.
+
+A design that holds the target only at its fitted R and L is not enough. The fit lies within about 5% of the transistor probe, and about 5 fF of wiring on the follower's drain raises L by about 25%, so each design must also hold 0.10 LSB with R or L 20% lower or 25% higher (the last column). ``fvf_ab`` with 150 pF and the string at twice its resistance holds 0.081 LSB at 229 uA as fitted, and the probe gives 0.088 LSB. With 20% less R it reaches 0.256 LSB, and with the plan's string or the four-times string it misses as fitted. Its figure rests on where its ringing at about 43 MHz falls against the slot ends, so it is not chosen (design review, row C1).
+
+Of the designs that hold with their fit changed, the least current is ``fvf_mirror`` with the string at four times its resistance, and of those the least area is 150 pF, because with 100 pF 25% more R gives 0.101 LSB. The spec's ``[buffer]`` and ``[compensation]`` sections hold this design. Its string of 44 kohm takes 12.5 uA at tt instead of 50 uA, and its taps' time constants grow four times, so the worst now lies at slot 10 on VR_AD and VR_CM.
+
+The chosen design
+~~~~~~~~~~~~~~~~~
+
+The bookkeeping rows come from ``python -m vibrix.compensation``, and the probe rows from ``bank_probe.py --events EVENTS --candidates fvf_mirror --decoupling-pf 150 --string-scales 4 --conditions all`` on the design's event files, written by ``python -m vibrix.compensation --probe-events EVENTS``. The files are the study's five pairs of paths and the worst pair of each corner with the bank, eight in all. The probe runs ``fvf_mirror`` from ``vrp_buffer.sp`` with its ideal bias and servo, 150 pF, the string of 44 kohm with 20 pF on each tap and the 25 pF bridge, the array's charges as current pulses scaled by the condition's VR_P and MIM unit, and every cell of the bank as the kit's devices.
+
+================= ============== ============== ============
+Condition         Bookkeeping,   Probe, worst   Slot of the
+                  LSB            of 8 files     worst
+================= ============== ============== ============
+tt                0.0660         0.0660         10
+ss_hot            0.0853         0.0872         10
+ff_cold           0.0529         0.0528         10
+ss_cold           1.079          1.698          3
+ff_hot            0.0585         0.0596         10
+ss_passives_low   0.0577         0.0589         10
+ff_passives_high  0.0781         0.0778         10
+ff_cold_vr_p_low  0.0529         0.0528         10
+ss_hot_vr_p_high  0.0885         0.0921         10
+================= ============== ============== ============
+
+The design holds 0.10 LSB by bookkeeping and 0.12 LSB in the probe at every corner and at every crossing but ss_cold. There both buffers starve: at ss, 1.62 V and -40 C the follower's drain sits one pfet's source-gate voltage below VDD and only 52 to 84 mV above VR_P, so the follower leaves saturation. ``fvf_mirror`` with the plan's string has no working operating point there at all (the failure entry of ``buffer_fits.toml``), and with the 44 kohm string its fit is 86 ohm. The probe gives 1.14 LSB with every cell left open and 1.70 LSB with the bank, whose recharge adds about 40% to the reset's 0.70 pC. The buffer cell must give its follower headroom at slow and cold, for example by a lower VR_P there, which the plan allows, and the crossing stays listed (design review, row C2).
+
+Over the eight crossing and corner conditions other than ss_cold, the probe and the bookkeeping read 640 slot ends of the chosen design. All 108 slot ends where the probe reads 0.05 LSB or more agree within 20%. Of the rest, 313 differ by more than 20%, all but 34 of them in slots 1 to 5, and by 0.024 LSB at most. There the remainder is a few fC, while the array's pulse and the cells' charge, up to 190 fC each, reach VR_P with different shapes, the array's as a 0.2 ns current pulse and the cells' through their switches. The buffer rings on the difference, which the bookkeeping nets at one instant. The net charges agree: on the pair ``-------+++`` then ``----------`` at ss_hot with 100 pF, the probe's cells leave 1.59, -4.63, -3.83, 1.72 and -0.56 fC in slots 1 to 5 against 1.55, -2.94, -3.65, 1.70 and -0.57 fC by bookkeeping.
+
+The bank probe also records, at the three conditions with VDD at 1.98 V, the largest voltage between any two terminals of every bank device over the whole run (``bank_probe.py ... --conditions ff_cold,ff_passives_high,ff_cold_vr_p_low --voltage-check``). By design no switch of a cell drives a node outside VSS to VR_P. Every one of the 24 runs still reads 1.9808 to 1.9820 V, above the 1.98 V that the plan allows, always between the gate and drain of S2 of a source cell that the path leaves unused. At the reset VR_P falls at about 43 mV/ns, the upper unit couples that fall into its bottom node, and S2, whose gate sits at VDD, holds that node 1 to 2 mV below VSS for about 0.2 ns. A wider S2 only shrinks the dip, so the miss stays listed (design review, row C5).
+
+Current and area with the bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizing report, section VR_P charge compensation, books the current at each corner's own supply.
+
+==================================== ======== ======== ========
+Load, uA                             tt       ss_hot   ff_cold
+==================================== ======== ======== ========
+VR_P buffer with its bias            170.0    165.8    171.2
+String of 44 kohm                    12.5     10.4     15.0
+Charge drawn by the array            17.8     21.0     14.9
+Bootstrapped switches                15.2     13.6     17.0
+Drivers                              27.0     23.3     31.0
+Bank sink charge                     3.2      3.8      2.7
+Bank source recharge                 9.3      11.0     7.8
+Bank switches and their inverters    4.7      4.0      5.6
+Sum                                  259.6    252.8    265.1
+==================================== ======== ======== ========
+
+The bank costs 16 to 19 uA, three to four times the plan's estimate, because a source cell gives C VR_P / 2 for two units and draws C VR_P again at the next sampling phase. With the plan's string the same design books 310.0 uA at ff_cold and misses the 300 uA row, which is why the string grows (design review, finding 23).
+
+The bank's 142 units with their ring and switches take 0.0064 mm2, against the plan's 0.002 mm2. The review's estimate of 31 units counted a source cell's charge per unit as a sink's, while a source gives a quarter of it per unit of MIM (design review, finding 24). With 150 pF the front end comes to 0.0552 mm2 against the 0.05 mm2 area row, a stretch row. 100 pF would give 0.0507 mm2 and lose the margin to a 25% higher R.
 
 Limits of this study
 --------------------
@@ -288,9 +466,12 @@ Limits of this study
 * The probes use ideal decoupling capacitors, ideal bias currents and an ideal servo for the follower's gate. The follower's drain node has no layout capacitance. About 5 fF of wiring would raise ``fvf_mirror``'s L by about 25%.
 * The buffer probe holds the taps ideal and the tap probe holds VR_P ideal. Only the bookkeeping joins them.
 * The probes run two conversions on five pairs of paths. The bookkeeping covers every pair, and a long run of one path, as a linear network.
-* No mismatch, Monte Carlo or crossing was run. The coarse reference's replica would spread its gap by about 4.8 mV at three sigma by Pelgrom's law, which was not simulated.
-* The supply current of the drivers and the bootstrapped switches is C V f with a gate charge from ``benches/studies/gate_charge.sp`` at tt and an inverter of the same charge per gate, not a simulation of drawn drivers.
+* No mismatch or Monte Carlo was run, and the crossings were run only for the compensation. The coarse reference's replica would spread its gap by about 4.8 mV at three sigma by Pelgrom's law, which was not simulated.
+* The supply current of the drivers, the bootstrapped switches and the bank's switches is C V f with a gate charge from ``benches/studies/gate_charge.sp`` and an inverter of the same charge per gate, not a simulation of drawn drivers. The first part of the study took it at tt, the compensation at each corner.
 * The decoupling area uses the densities of the decoupling density study and takes each part at its own worst corner.
+* The bank probe drives the cells' gates from ideal sources with 0.1 ns edges and 0.1 ns of break before make, and the array's charge as current pulses. The cells carry no wiring or well capacitance, and the bank's area takes 12 um2 a cell for its switches as an estimate.
+* The compensation study takes VR_P at 0.55 V at every corner and at 0.5 and 0.6 V at two crossings, because the servo of the buffer probe stands for a replica that is not designed yet.
+* The bank's current books its charge on top of the array's, an upper bound. No mismatch of the bank's units was run. By hand, a unit's sigma of 0.149% moves the 38 sources of slot 2 by about 0.04 fC at one sigma, which was not simulated.
 
 Files
 -----
@@ -306,7 +487,16 @@ benches/studies/switch_level.py                   switch-level deck of the whole
 benches/studies/vrp_buffer.sp, buffer_probe.py    VR_P buffers and their probe
 benches/studies/coarse_reset.sp, coarse_probe.py   coarse reset reference and its probe
 benches/studies/taps_probe.py                     tap drives on the kit's string
-benches/studies/gate_charge.sp                    gate charge of a driver and a sampling switch
+benches/studies/gate_charge.sp, gate_charge.py    gate charge of a driver, a sampling and a bank switch, and one
+                                                  MIM unit, at every condition of the compensation study
+vibrix/compensation.py                            the bank's selection table, its bookkeeping, current, area and
+                                                  choice, and its event files
+benches/studies/compensation_bank.sp              the bank's sink and source cells with the kit's devices
+benches/studies/bank_probe.py                     the bank with a buffer, the string and the taps on event files
+benches/studies/buffer_fits.toml                  buffer fits at every condition, from ``buffer_probe.py --fits``
+benches/studies/gate_charge.toml                  gate charges and the MIM unit, from ``gate_charge.py``
+benches/studies/top_parasitic.toml                the extracted array's top-plate parasitic, from
+                                                  ``python -m vibrix.compensation --parasitics-from``
 ================================================= ============================================================
 
 Each probe's tests sit in ``tests/`` under the probe's name, and they run in ``make test``.

@@ -88,21 +88,24 @@ The sections `[string]`, `[pair]` and `[mirror]` describe the new primitives.
 | `[string]` | number of units, the VR_AD and VR_CM taps (units from VSS), sheet and total resistance, unit width (a res_high_po model width) and unit length |
 | `[pair]` | kit device, finger width and length, fingers per device, dummy fingers at each end |
 | `[mirror]` | kit device, finger width and length, reference fingers, a list of whole output ratios, dummy fingers at each end |
-| `[buffer]` | the VR_P buffer as an output resistance in series with an inductance, VR_P's decoupling, each tap's decoupling to VSS and the bridge between the taps, an optional VR_AD buffer resistance, and an optional coarse reset reference with its gap and handover time |
+| `[buffer]` | the VR_P buffer candidate of the study's deck and its fit at ss_hot, an output resistance in series with an inductance, VR_P's decoupling, the reference string's resistance as a whole multiple of the `[string]` section's, each tap's decoupling to VSS and the bridge between the taps, an optional VR_AD buffer resistance, and an optional coarse reset reference with its gap and handover time |
+| `[compensation]` | whether the VR_P compensation bank is on, its slots, its drawn unit, the sink and source cells of each slot, the units of a source cell (always two) and the bank switches' width and length |
 
-The checks also refuse a string width that is no model width or a length below 0.51 um, taps that do not give the fractions of VR_P that `[references]` asks for, a device the kit does not have, a finger below the kit's 0.42 um width or 0.15 um length, and finger counts that leave no common centroid. The default unit length of 10.815 um gives 11 kohm at tt by the kit's own model of res_high_po, head resistance included.
+The checks also refuse a string width that is no model width or a length below 0.51 um, taps that do not give the fractions of VR_P that `[references]` asks for, a device the kit does not have, a finger below the kit's 0.42 um width or 0.15 um length, and finger counts that leave no common centroid. The default unit length of 10.815 um gives 11 kohm at tt by the kit's own model of res_high_po, head resistance included. In `[compensation]` they refuse a slot outside 1 to 10, a repeated slot, a cell count that is negative or not whole, a list of counts that does not match the slots, a source cell of other than two units, and a bank that is on with no cell.
+
+The `[string]` section describes the primitive's test cell `res_string_ref`, the plan's 11 kohm string. The reference itself takes the string at `[buffer]` `string_scale` times that resistance, four times by default, which the compensation study chose to hold the current row. The reference block will draw that string.
 
 ## Sizing before drawing
 
 `make` runs `vibrix.sizing_report` before it draws. It models every capacitor with its bottom-plate voltage, conserves charge on the floating top plates, and steps through the switching sequence. The build stops if the mean plus three sigma of the largest |DNL| or |INL| of the array's Monte Carlo misses its limit. The committed report `doc/sizing_report.rst` gives every figure with the command that made it.
 
-`vibrix.reference_charge` keeps the charge that VR_P, VR_CM, VR_AD and VSS deliver in every phase of every slot of every code path. It feeds the VR_P charge through a first-order buffer, whose output resistance and decoupling are the spec's `[buffer]` fields (24.2 ohm and 150 pF by default), and multiplies the VR_P error at every slot end by the VR_P coupling there. The sizing report judges the claim that charge averaging halves the ripple by that product, BCA-SS against conventional steps of equal size.
+`vibrix.reference_charge` keeps the charge that VR_P, VR_CM, VR_AD and VSS deliver in every phase of every slot of every code path. It feeds the VR_P charge through a first-order buffer, whose output resistance and decoupling are the spec's `[buffer]` fields (28.3 ohm and 150 pF by default), and multiplies the VR_P error at every slot end by the VR_P coupling there. The sizing report judges the claim that charge averaging halves the ripple by that product, BCA-SS against conventional steps of equal size.
 
 ## Reference architecture
 
 `vibrix.reference_study` carries the charge of every event of two conversions and the reset between them through the network of all three references: the VR_P buffer as R, or R in series with L, with its decoupling, and the res_high_po string with the taps' decoupling. It gives the error that VR_P, VR_CM and VR_AD put on TP - TN at every slot end of the second conversion, over every pair of paths, in LSB. `python -m vibrix.reference_study` prints its grid against R and C with the decoupling area of each column, and `--probe-events FOLDER` writes the charge-event files that the transistor probes in `benches/studies/` read.
 
-The study Reference architecture, under `doc/studies/`, used it with probes at tt, ss_hot and ff_cold to choose the references. No candidate holds the references' 0.15 LSB share of the settling row inside the 300 uA current row. The spec's `[buffer]` section holds the best combination found, which holds the current and area rows. The figures below come from the study's probe runs, which it names with their commands.
+The study Reference architecture, under `doc/studies/`, used it with probes at tt, ss_hot and ff_cold to choose the references. No candidate holds the references' 0.15 LSB share of the settling row inside the 300 uA current row. The best combination that it found, which holds the current and area rows, is below. The figures come from the study's probe runs, which it names with their commands. The compensation study that follows chose the buffer, the decoupling and the string again with the bank in place, and the spec holds that choice.
 
 | Part | Choice | Figure |
 |---|---|---|
@@ -113,6 +116,24 @@ The study Reference architecture, under `doc/studies/`, used it with probes at t
 | Front end | | 291 uA at ff_cold, 0.0488 mm2 |
 
 `benches/studies/switch_level.py` checks the bookkeeping against a switch-level deck of the whole array (0.2873 against 0.2862 LSB at 40 ohm and 150 pF). `vibrix.supply` gives the front end's own supply current, the gate charge of the drivers and the bootstrapped switches and the charge that the array draws, which the sizing report prints.
+
+## VR_P charge compensation
+
+A bank of MIM cells on VR_P supplies or absorbs the charge that the array moves through VR_P in slots 1 to 5, so that the buffer sees only the remainder. A sink cell is one unit, discharged to VSS during sampling, that takes C VR_P when it closes. A source cell is two units, charged in parallel from VR_P during sampling and stacked in series in its slot, that gives C VR_P / 2. Every charge of the bank scales with VR_P, as the array's own does.
+
+`vibrix.compensation` makes the selection table, the cells that close in each slot for each decision prefix, from the spec and the top-plate parasitic that the linearity bench measured on the extracted array. It then runs the reference study's bookkeeping with the remainder in place of the array's charge. `python -m vibrix.compensation` prints the table, the remainder of each slot at every corner and crossing, and the worst error of the three references at each. `--choose` prints the bank of the fewest slots for every buffer, decoupling and string of the study, and `--probe-events FOLDER` writes the event files that `benches/studies/bank_probe.py` runs with the kit's devices. The sizing report prints the table in its section VR_P charge compensation.
+
+The study VR_P charge compensation, in `doc/studies/reference_architecture.rst`, chose the design that the spec's `[buffer]` and `[compensation]` sections hold. The figures below come from the runs that it names.
+
+| Part | Choice | Figure |
+|---|---|---|
+| VR_P buffer | `fvf_mirror`, 171 uA with its bias | |
+| VR_P decoupling | 150 pF | |
+| Reference string | 44 kohm, four times the plan's | 12.5 uA at tt |
+| Bank | slots 1 to 5, 22 sink and 60 source cells, 142 units of 3.0 um | |
+| References together, bookkeeping | | 0.066, 0.085 and 0.053 LSB at tt, ss_hot and ff_cold |
+| References together, bank probe | | 0.066, 0.087 and 0.053 LSB |
+| Supply current, booked from above | | 265.1 uA at ff_cold |
 
 ## Own layout rules
 
@@ -228,7 +249,7 @@ The goals come from the plan's reference buffer. The gain stage's offset moves V
 
 | Path | Contents |
 |---|---|
-| vibrix/ | the package: spec, kit layers, drawing helpers, placement, primitives, the abutment mosaic, cells, schematics, sizing, reference charge, the reference study, supply current, rules, the linearity bench and the Pelgrom hand calculation |
+| vibrix/ | the package: spec, kit layers, drawing helpers, placement, primitives, the abutment mosaic, cells, schematics, sizing, reference charge, the reference study, the compensation bank's bookkeeping, supply current, rules, the linearity bench and the Pelgrom hand calculation |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ holds inputs written here and tests/faults/ the planted faults |
 | benches/ | ngspice decks: the primitives' benches, and studies and scratch benches outside sign-off |
