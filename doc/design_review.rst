@@ -251,7 +251,7 @@ These rows come from designing the bank, from its transistor probe and from choo
      - A design must also hold 0.10 LSB with its fitted R or L 20% lower or 25% higher. Of the designs that do, ``fvf_mirror`` with 150 pF and the string at four times its resistance takes the least current (0.094 LSB at worst with the fit changed).
      - ``test_fit_margin_takes_the_worst_change``, ``test_pick_takes_least_current_then_least_area``; ``python -m vibrix.compensation --choose``.
    * - C2
-     - Both buffers starve at ss, 1.62 V and -40 C. The follower's drain sits only 52 to 84 mV above VR_P, ``fvf_mirror`` with the plan's string finds no working operating point, and with the 44 kohm string the probe gives 1.70 LSB with the bank and 1.14 LSB without it.
+     - Both buffers starve at ss, 1.62 V and -40 C. The follower's drain sits only 52 to 84 mV above VR_P, ``fvf_mirror`` with the plan's string finds no working operating point, and with the 44 kohm string the bank probe gives 1.70 LSB. A first probe run with the plan's string and the bank left open gave 1.14 LSB.
      - serious
      - None in this study, which draws no buffer. The buffer cell with its replica must give the follower headroom at slow and cold, for example by a lower VR_P there, which the plan's 0.5 V allows. The crossing stays listed.
      - The failure entry of ``benches/studies/buffer_fits.toml``; the bank probe at ``ss_cold``; later the reference bench at the crossings (``vibrix:crossing:slow_cold``).

@@ -221,13 +221,13 @@ The current is the largest over the corners and the errors are the worst over th
 The choice without compensation
 -------------------------------
 
-No candidate holds the references' 0.15 LSB share inside the current row. This study keeps the best combination that holds the current row and the area row, and records it in the spec's ``[buffer]`` section.
+No candidate holds the references' 0.15 LSB share inside the current row. This part of the study kept the best combination that holds the current row and the area row. The section VR_P charge compensation chose again with the bank in place, and the spec now holds that choice.
 
 =========================== ==========================================================================
 Part                        Choice
 =========================== ==========================================================================
 VR_P buffer                 ``fvf_mirror``, a flipped follower whose drain drives a mirrored nfet push,
-                            about 171 uA with its bias; in the spec as its ss_hot fit, 24.2 ohm in
+                            about 171 uA with its bias; as its ss_hot fit, 24.2 ohm in
                             series with 19.6 nH
 VR_P decoupling             150 pF, pfet in accumulation under both MIM layers
 Tap drive                   the plan's 11 kohm string, 20 pF of pfet from each tap to VSS, and both MIM
@@ -372,13 +372,19 @@ The model lies within 2% of the devices at tt and ss_hot and within 6% at the fa
 How many slots
 ~~~~~~~~~~~~~~
 
-For each design the bank covers slots 1 to k with the fewest cells that let every prefix take its nearest selection, and k grows from 1 until the three corners hold 0.10 LSB. With the chosen buffer and string below, the worst of the three corners falls as follows (``vibrix.compensation.design``, printed by ``--choose``).
+For each design the bank covers slots 1 to k with the fewest cells that let every prefix take its nearest selection, and k grows from 1 until the three corners hold 0.10 LSB. With the chosen buffer, decoupling and string below, ``python -m vibrix.compensation --grid --conditions tt,ss_hot,ff_cold`` prints the following.
 
-================ ====== ====== ====== ====== ====== ====== ======
-Slots 1 to k     1      2      3      4      5      6      7
-================ ====== ====== ====== ====== ====== ====== ======
-Worst, LSB       0.462  0.479  0.279  0.146  0.085  0.084  0.084
-================ ====== ====== ====== ====== ====== ====== ======
+============= ====== ======= ======= =======
+Slots 1 to k  Units  tt, LSB ss_hot  ff_cold
+============= ====== ======= ======= =======
+1             7      0.306   0.462   0.218
+2             83     0.267   0.479   0.190
+3             107    0.170   0.279   0.121
+4             127    0.092   0.146   0.066
+5             142    0.066   0.085   0.053
+6             152    0.066   0.084   0.053
+7             159    0.066   0.084   0.053
+============= ====== ======= ======= =======
 
 Slots 6 and 7 move about 12 fC and 6 fC at most and add nothing that matters, because the worst then lies at slot 10 on the taps. The bank of slots 1 to 5 holds 22 sink and 60 source cells, 142 units, and the slot 2 sources alone take 76 of them. The sizing report, section VR_P charge compensation, prints the table with every prefix.
 
@@ -431,7 +437,7 @@ ff_cold_vr_p_low  0.0529         0.0528         10
 ss_hot_vr_p_high  0.0885         0.0921         10
 ================= ============== ============== ============
 
-The design holds 0.10 LSB by bookkeeping and 0.12 LSB in the probe at every corner and at every crossing but ss_cold. There both buffers starve: at ss, 1.62 V and -40 C the follower's drain sits one pfet's source-gate voltage below VDD and only 52 to 84 mV above VR_P, so the follower leaves saturation. ``fvf_mirror`` with the plan's string has no working operating point there at all (the failure entry of ``buffer_fits.toml``), and with the 44 kohm string its fit is 86 ohm. The probe gives 1.14 LSB with every cell left open and 1.70 LSB with the bank, whose recharge adds about 40% to the reset's 0.70 pC. The buffer cell must give its follower headroom at slow and cold, for example by a lower VR_P there, which the plan allows, and the crossing stays listed (design review, row C2).
+The design holds 0.10 LSB by bookkeeping and 0.12 LSB in the probe at every corner and at every crossing but ss_cold. There both buffers starve: at ss, 1.62 V and -40 C the follower's drain, which drives a pfet gate, sits only 52 to 84 mV above VR_P in the buffer probe, so the follower leaves saturation. ``fvf_mirror`` with the plan's string has no working operating point there at all (the failure entry of ``buffer_fits.toml``), and with the 44 kohm string its fit is 86 ohm. The probe gives 1.70 LSB. A first run of the probe, with the plan's string and every cell left open, gave 1.14 LSB on the pair ``full_scale_up``, so the buffer misses there with or without the bank, whose recharge adds about 40% to the reset's 0.70 pC. The buffer cell must give its follower headroom at slow and cold, for example by a lower VR_P there, which the plan allows, and the crossing stays listed (design review, row C2).
 
 Over the eight crossing and corner conditions other than ss_cold, the probe and the bookkeeping read 640 slot ends of the chosen design. All 108 slot ends where the probe reads 0.05 LSB or more agree within 20%. Of the rest, 313 differ by more than 20%, all but 34 of them in slots 1 to 5, and by 0.024 LSB at most. There the remainder is a few fC, while the array's pulse and the cells' charge, up to 190 fC each, reach VR_P with different shapes, the array's as a 0.2 ns current pulse and the cells' through their switches. The buffer rings on the difference, which the bookkeeping nets at one instant. The net charges agree: on the pair ``-------+++`` then ``----------`` at ss_hot with 100 pF, the probe's cells leave 1.59, -4.63, -3.83, 1.72 and -0.56 fC in slots 1 to 5 against 1.55, -2.94, -3.65, 1.70 and -0.57 fC by bookkeeping.
 
