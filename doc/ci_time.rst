@@ -6,28 +6,27 @@ CI must end within 60 minutes on a 2-core machine. This page gives the measured 
 Steps of .ci/run
 ----------------
 
-The figures of this release come from two runs of ``bash .ci/run`` on clean clones, under ``taskset -c 0,1`` on 2 cores, with an empty HOME and the locked files beside the clone. The first ran on the commit that added the reference study, and the second on the commit before this page was last edited, which differs from it only in a study script's parser and this page. The figures of the previous release, which added the primitives, come from two runs of the same kind, one on all 8 cores of this machine and one on 2 cores. Install, build and the test step come from the lines that ``.ci/run`` prints. The unit tests come from pytest, and DRC, LVS, extraction, the specification rows and faults from the lines of ``signoff run``. The test step holds the unit tests, ``make check-rules`` and the whole sign-off run.
+The figures of this release come from one run of ``bash .ci/run`` on a clean clone of the commit that recorded the compensation study, under ``taskset -c 0,1`` on 2 cores, with an empty HOME and the locked files beside the clone. The previous release's figures come from the second of its two runs of the same kind. Install, build and the test step come from the lines that ``.ci/run`` prints. The unit tests come from pytest, and DRC, LVS, extraction, the specification rows and faults from the lines of ``signoff run``. The test step holds the unit tests, ``make check-rules`` and the whole sign-off run.
 
-=======================================  ==========  ==========  ============  ==============
-Step                                     Previous,   Previous,   This          This
-                                         8 cores, s  2 cores, s  release,      release,
-                                                                 first run, s  second run, s
-=======================================  ==========  ==========  ============  ==============
-Install (venv and pip)                   11          12          14            9
-Build (sizing, GDS, schematics)          6           5           14            10
-Unit tests                               42.8        60.9        118.5         78.6
-DRC                                      18          20          26            18
-LVS                                      10          23          33            19
-Extraction                               9           22          32            18
-Specification rows (all benches)         32          113         171           102
-Faults                                   55          116         195           124
-Whole test step                          140         301         505           318
-Whole run                                157         318         533           338
-=======================================  ==========  ==========  ============  ==============
+=======================================  ==============  ============
+Step                                     Previous        This
+                                         release, s      release, s
+=======================================  ==============  ============
+Install (venv and pip)                   9               14
+Build (sizing, GDS, schematics)          10              17
+Unit tests                               78.6            119.4
+DRC                                      18              17
+LVS                                      19              24
+Extraction                               18              22
+Specification rows (all benches)         102             115
+Faults                                   124             173
+Whole test step                          318             428
+Whole run                                338             459
+=======================================  ==============  ============
 
 DRC, LVS and extraction cover ten cells, among them the string, the four MOS test cells and ``abutment_mosaic``, whose 164 places hold 2104 devices, the most of any cell. The specification rows hold the linearity bench and the two benches of the primitives. The faults take longest because each one copies the project and builds it again, and ``msb_off_centroid`` also extracts the array and runs the linearity bench at every corner and sample.
 
-This release adds the reference study to the sizing report, which walks every path and reset and adds 5 to 9 s to the build on 2 cores, and every fault's copy builds it again. The unit tests add the study's bookkeeping and the probes' tests, some of which run short ngspice decks. The first run of this release was slower in every step, the unchanged benches of the specification rows too, and the second run came back to the previous release's times, so the difference lies in the machine's load at the time, which was not traced. The runs were not repeated on 8 cores.
+This release adds the compensation bank's bookkeeping at three corners to the sizing report, and the build grew from 10 to 17 s. Every fault's copy builds it again. The unit tests add the bank's bookkeeping, with a made-up buffer at three corners, and the tests of the bank probe and the gate-charge runner, one of which runs a short ngspice deck. The run was made once and not repeated on 8 cores.
 
 Benches of the primitives
 -------------------------
