@@ -316,8 +316,7 @@ def condition(name, candidate, string_scale=1, fits=None, gate_charges=None, par
     gate = find_entry(read_toml(gate_charges, "gate charges").get("condition"), str(gate_charges), name=name)
     check_place(gate, name, where_gate)
     per_um = {kind: number(gate, f"{kind}_fc_per_um", where_gate) for kind in ("driver", "sampling", "bank")}
-    mim_ratio = number(gate, "mim_unit_ff", where_gate) * 1e-15 / sizing.MIM_FARAD_PER_UM2 \
-        / (specs.default["unit"]["size_um"] + sizing.MIM_EDGE_UM) ** 2
+    mim_ratio = number(gate, "mim_unit_ff", where_gate) * 1e-15 / unit_capacitance(specs.default["unit"]["size_um"])
     found = find_entry(read_toml(parasitics, "top-plate parasitics").get("corner"), str(parasitics), name=corner)
     parasitic = number(found, "top_plate_fraction", f"{parasitics}, {corner}")
     if parasitic >= 1:
@@ -494,10 +493,11 @@ def table_condition(places):
     raise CompensationError(f"the conditions do not include {TABLE_CONDITION}, where the table is made")
 
 
-def evaluate(spec, bank, places, decoupling_pf=None, charge_trees=None, table_tree=None):
-    """Return the worst error of the three references at every condition with the bank switched by its table"""
+def evaluate(spec, bank, places, decoupling_pf=None, charge_trees=None, table_tree=None, table_place=None):
+    """Return the worst error of the three references at every condition with the bank switched by its table,
+    which is made at table_place, by default the conditions' own tt"""
     charge_trees = trees(spec, places) if charge_trees is None else charge_trees
-    table_place = table_condition(places)
+    table_place = table_condition(places) if table_place is None else table_place
     if table_tree is None:
         table_tree = charge_trees[table_place.parasitic]
     selection_table = None
@@ -694,8 +694,8 @@ def design(spec, candidate, decoupling_pf, scale, crossings=(), fits=None):
             missing[name] = str(error)
             continue
         extra = trees(changed, [place])
-        results, _ = evaluate(changed, row["bank"], [table_condition(places), place], decoupling_pf,
-                              {**charge_trees, **extra})
+        results, _ = evaluate(changed, row["bank"], [place], decoupling_pf, {**charge_trees, **extra},
+                              table_place=table_condition(places))
         found[name] = results[name]
         currents[name] = current_ua(changed, place, {**charge_trees, **extra}[place.parasitic], row["bank"],
                                     results[name]["used"])
@@ -711,8 +711,7 @@ def design(spec, candidate, decoupling_pf, scale, crossings=(), fits=None):
 
 def current_row_ua():
     """Return the supply-current row of the locked table, uA"""
-    rows = {row["name"]: row for row in tomllib.loads(sizing.LIMITS.read_text())["spec"]}
-    return float(rows["supply_current"]["max"])
+    return reference_study.row_limit("supply_current")
 
 
 def pick(designs):

@@ -62,10 +62,15 @@ def holds(magnitude):
     return magnitude <= share()
 
 
+def row_limit(name):
+    """Return the maximum of one row of the locked table, in the row's unit"""
+    rows = {row["name"]: row for row in tomllib.loads(sizing.LIMITS.read_text())["spec"]}
+    return float(rows[name]["max"])
+
+
 def area_row_mm2():
     """Return the area row of the locked table, mm2"""
-    rows = {row["name"]: row for row in tomllib.loads(sizing.LIMITS.read_text())["spec"]}
-    return float(rows["area"]["max"]) * 1e-6
+    return row_limit("area") * 1e-6
 
 
 @dataclass(frozen=True)
