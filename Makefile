@@ -23,10 +23,10 @@ $(VENV)/.installed: pyproject.toml
 
 # Size the array before anything is drawn
 sizing: install
-	$(PYTHON) -m vibrix.sizing_report $(SPEC_FLAG) --out build/sizing/sizing_report.rst
+	$(PYTHON) -m vibrix.sizing.report $(SPEC_FLAG) --out build/sizing/sizing_report.rst
 
 gds: install sizing
-	$(PYTHON) -m vibrix.cells $(SPEC_FLAG) --out build/gds
+	$(PYTHON) -m vibrix.layout.cells $(SPEC_FLAG) --out build/gds
 
 netlists: install
 	$(PYTHON) -m vibrix.netlists $(SPEC_FLAG) --out build/netlists

@@ -156,7 +156,7 @@ The review of the reference found three more cases before any reference cell was
      - With the plan's 40 ohm and 150 pF, VR_P alone leaves 0.29 LSB at a slot end over every pair of paths with the previous reset, against the references' 0.15 LSB share of the settling row, and a plain follower needs about 400 uA for 12 ohm at 125 C.
      - serious
      - None that holds the share inside the current row. The best buffer found, a flipped follower whose drain drives a mirrored nfet push, takes 171 uA with its bias and leaves 0.29 LSB at ss_hot with 150 pF (0.24 LSB with 200 pF, over the area row). Its output behaves as 24.2 ohm in series with 19.6 nH at ss_hot, and the share needs about 5 nH, which took more than three times the current in the recorded attempts. The reference architecture study kept this design. The review of the compensation (findings 22 to 24) then added a bank that compensates the VR_P charge of the first steps, and the compensation study chose the buffer again with it.
-     - The reference architecture study: the grid of ``vibrix.reference_study``, ``test_grid_point_against_the_switch_level_deck``, ``test_buffer_inductance_by_hand``, and the buffer probe at three corners; the compensation study for rows 22 to 24. The settling bench stays open (``frontend:spec:settling``).
+     - The reference architecture study: the grid of ``vibrix.sizing.reference_study``, ``test_grid_point_against_the_switch_level_deck``, ``test_buffer_inductance_by_hand``, and the buffer probe at three corners; the compensation study for rows 22 to 24. The settling bench stays open (``frontend:spec:settling``).
    * - 20
      - The reset droop was bounded at the sampling edge, where it cancels, and the reset's 0.70 pC left a probe follower 1 mV low at slot 2 (0.70 LSB).
      - serious
@@ -219,7 +219,7 @@ The review of the VR_P charge compensation found three cases before the bank was
      - Compensation units charged from VDD do not track VR_P. On the path ``++++++++++`` at VR_P 0.6 V and 1.62 V they left 33 fC of the B3r step's 130.9 fC at slot 2, 0.093 LSB behind the ss_hot fit, and 0.112 LSB at 1.98 V with VR_P at 0.5 V.
      - serious
      - Every charge of the bank scales with VR_P: a sink cell takes C VR_P and a source cell gives C VR_P / 2, and the selection table comes from the extracted array's top-plate parasitic. The bookkeeping runs at the corners and the crossings, with 1.98 V at VR_P 0.5 V and 1.62 V at VR_P 0.6 V, where the chosen design leaves 0.053 and 0.089 LSB.
-     - ``test_slot_one_by_hand``, ``test_slot_two_by_hand_at_a_higher_vr_p``, ``test_mim_corner_scales_the_charges_but_not_the_lsb``; ``python -m vibrix.compensation`` at nine conditions; the bank probe's cell-charge runs and its event runs at ``ff_cold_vr_p_low`` and ``ss_hot_vr_p_high`` (0.053 and 0.092 LSB).
+     - ``test_slot_one_by_hand``, ``test_slot_two_by_hand_at_a_higher_vr_p``, ``test_mim_corner_scales_the_charges_but_not_the_lsb``; ``python -m vibrix.sizing.compensation`` at nine conditions; the bank probe's cell-charge runs and its event runs at ``ff_cold_vr_p_low`` and ``ss_hot_vr_p_high`` (0.053 and 0.092 LSB).
    * - 23
      - The current budget counted the compensation bank as a saving, and took every C V f at 1.8 V.
      - moderate
@@ -249,7 +249,7 @@ These rows come from designing the bank, from its transistor probe and from choo
      - ``fvf_ab`` with 150 pF and the string at twice its resistance holds the target as fitted (0.081 LSB, probe 0.088 LSB) at the least current, 229 uA. With 20% less R it reaches 0.256 LSB and with 25% more L 0.185 LSB, and with the plan's string or the four-times string it misses as fitted (0.108 and 0.141 LSB). Its figure rests on where its ringing falls against the slot ends.
      - serious
      - A design must also hold 0.10 LSB with its fitted R or L 20% lower or 25% higher. Of the designs that do, ``fvf_mirror`` with 150 pF and the string at four times its resistance takes the least current (0.094 LSB at worst with the fit changed).
-     - ``test_fit_margin_takes_the_worst_change``, ``test_pick_takes_least_current_then_least_area``; ``python -m vibrix.compensation --choose``.
+     - ``test_fit_margin_takes_the_worst_change``, ``test_pick_takes_least_current_then_least_area``; ``python -m vibrix.sizing.compensation --choose``.
    * - C2
      - Both buffers starve at ss, 1.62 V and -40 C. The follower's drain sits only 52 to 84 mV above VR_P, ``fvf_mirror`` with the plan's string finds no working operating point, and with the 44 kohm string the bank probe gives 1.70 LSB. A first probe run with the plan's string and the bank left open gave 1.14 LSB.
      - serious

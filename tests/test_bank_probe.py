@@ -222,9 +222,9 @@ def test_unknown_condition_fails():
 
 
 def test_conditions_come_from_the_study():
-    from vibrix.compensation import CONDITIONS
+    from vibrix.sizing.compensation import CONDITIONS
 
-    print("checking the conditions against vibrix.compensation.CONDITIONS")
+    print("checking the conditions against vibrix.sizing.compensation.CONDITIONS")
     for name, (section, supply, temperature, vr_p, _) in CONDITIONS.items():
         assert probe.condition(name) == (section, supply, temperature, vr_p)
 

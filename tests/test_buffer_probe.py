@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from vibrix import resistor
+from vibrix.layout import resistor
 
 PROBE = Path(__file__).resolve().parent.parent / "benches" / "studies" / "buffer_probe.py"
 

@@ -4,10 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from vibrix import cells, kit, netlists, spec as specs
-from vibrix.cells import CELLS
-from vibrix.draw import GRID_UM, Drawing
-from vibrix.guard import guard_ring
+from vibrix import kit, netlists, spec as specs
+
+from vibrix.layout import cells
+from vibrix.layout.cells import CELLS
+from vibrix.layout.draw import GRID_UM, Drawing
+from vibrix.layout.guard import guard_ring
 from vibrix.netlists import array_nets
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vibrix import compensation, reference_study, sizing
+from vibrix.sizing import compensation, dac as sizing, reference_study
 from vibrix import spec as specs
 
 CASES = Path(__file__).parent / "cases" / "compensation"

@@ -56,5 +56,5 @@ def test_committed_file_holds_every_condition():
     assert names == list(gate_charge.CONDITIONS)
 
     # Check the tt driver figure against the one the supply booking takes
-    from vibrix import supply
+    from vibrix.sizing import supply
     assert found[0]["driver_fc_per_um"] == pytest.approx(supply.GATE_CHARGE_FC_PER_UM["driver"], abs=1e-3)

@@ -13,7 +13,7 @@ import pytest
 from vibrix import linearity, linearity_bench
 from vibrix import spec as specs
 from vibrix.placement import group_net
-from vibrix.sizing import Dac
+from vibrix.sizing.dac import Dac
 
 SPEC = specs.default
 VR_P = SPEC["references"]["vr_p"]

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from vibrix import cells, kit, mos, netlists, rules, spec as specs
-from vibrix.draw import GRID_UM
+from vibrix import kit, netlists, placement, rules, spec as specs
+from vibrix.layout import cells, mos
+from vibrix.layout.draw import GRID_UM
 
 MOS_CELLS = list(specs.MOS_TEST_CELLS)
 PORTS = {
@@ -55,23 +56,23 @@ def moved(fingers, index, step):
 
 @pytest.mark.parametrize("fingers, expected", [(2, "ABBA"), (4, "ABBAABBA"), (6, "ABBAABBAABBA")])
 def test_pair_order_is_abba(fingers, expected):
-    order = mos.finger_order({"A": fingers, "B": fingers}, "drain")
+    order = placement.finger_order({"A": fingers, "B": fingers}, "drain")
     print(f"{fingers} fingers each: {''.join(order)}")
     assert "".join(order) == expected
 
 
 @pytest.mark.parametrize("ratio, expected", [(4, "OOOORROOOO"), (2, "OORROO")])
 def test_mirror_order_puts_the_reference_pair_in_the_middle(ratio, expected):
-    order = mos.finger_order({"R": 2, "O": 2 * ratio}, "source")
+    order = placement.finger_order({"R": 2, "O": 2 * ratio}, "source")
     print(f"1:{ratio}: {''.join(order)}")
     assert "".join(order) == expected
 
 
 def test_two_outputs_sit_symmetric():
-    order = mos.finger_order({"R": 2, "P": 4, "Q": 4}, "source")
+    order = placement.finger_order({"R": 2, "P": 4, "Q": 4}, "source")
     print(f"1:2:2: {''.join(order)}")
     assert order == order[::-1]
-    assert mos.check_order(order, "source") == {device: 4.5 for device in "RPQ"}
+    assert placement.check_order(order, "source") == {device: 4.5 for device in "RPQ"}
 
 
 @pytest.mark.parametrize("counts, ends", [
@@ -84,14 +85,14 @@ def test_two_outputs_sit_symmetric():
     ({}, "source"),
 ])
 def test_order_without_shared_diffusion_or_centroid_is_refused(counts, ends):
-    with pytest.raises(mos.OrderError) as error:
-        mos.finger_order(counts, ends)
+    with pytest.raises(placement.OrderError) as error:
+        placement.finger_order(counts, ends)
     print(f"{counts} {ends}: {error.value}")
 
 
 def test_unknown_row_ends_are_refused():
     with pytest.raises(ValueError, match="nokit"):
-        mos.finger_order({"A": 2, "B": 2}, "nokit")
+        placement.finger_order({"A": 2, "B": 2}, "nokit")
 
 
 @pytest.mark.parametrize("order, ends, says", [
@@ -101,8 +102,8 @@ def test_unknown_row_ends_are_refused():
     ("", "drain", "no fingers"),
 ])
 def test_check_order_refuses_a_bad_row(order, ends, says):
-    with pytest.raises(mos.OrderError, match=says):
-        mos.check_order(list(order), ends)
+    with pytest.raises(placement.OrderError, match=says):
+        placement.check_order(list(order), ends)
 
 
 # Drawn cells

@@ -2,8 +2,10 @@
 
 import pytest
 
-from vibrix import kit, mosaic, netlists, spec as specs
-from vibrix.cells import CELLS
+from vibrix import kit, netlists, spec as specs
+
+from vibrix.layout import mosaic
+from vibrix.layout.cells import CELLS
 
 
 def neighbours(walk):

@@ -5,7 +5,7 @@ import copy
 import pytest
 
 from vibrix import spec as specs
-from vibrix.cells import cdac_array, mim_array_small
+from vibrix.layout.cells import cdac_array, mim_array_small
 from vibrix.placement import DUMMY, centroid_errors, place, row_side
 
 FULL = specs.default

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vibrix import reference_charge as charge
-from vibrix import sizing
+from vibrix.sizing import reference_charge as charge
+from vibrix.sizing import dac as sizing
 from vibrix import spec as specs
 
 SPEC = specs.default

@@ -9,11 +9,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vibrix import reference_study as study
-from vibrix import sizing
+from vibrix.sizing import reference_study as study
+from vibrix.sizing import dac as sizing
 from vibrix import spec as specs
-from vibrix import supply
-from vibrix.reference_charge import ReferenceChargeError
+from vibrix.sizing import supply
+from vibrix.sizing.reference_charge import ReferenceChargeError
 
 SPEC = specs.default
 DECK = Path(__file__).resolve().parent.parent / "benches" / "studies" / "switch_level.py"

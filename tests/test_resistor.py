@@ -8,7 +8,9 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from vibrix import cells, kit, netlists, resistor, rules, spec as specs
+from vibrix import kit, netlists, rules, spec as specs
+
+from vibrix.layout import cells, resistor
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "spec"

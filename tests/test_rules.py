@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from vibrix import cells, placement, rules
+from vibrix import placement, rules
+
+from vibrix.layout import cells
 
 # Load the case generator under a name of its own
 CASES_PATH = Path(__file__).parent / "cases" / "rules" / "layouts.py"

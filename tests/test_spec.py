@@ -1,5 +1,7 @@
 """Spec checks"""
 
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -24,6 +26,16 @@ def test_default_is_the_plan():
     assert spec.units_per_segment == 142
     assert spec["references"]["vr_cm"] == pytest.approx(0.275)
     assert spec["references"]["vr_ad"] == pytest.approx(0.275 + 0.55 / 8)
+
+
+def test_spec_imports_no_layout_module():
+    print("importing vibrix.spec alone and listing what it loaded")
+    probe = "import sys, vibrix.spec; print(' '.join(sorted(sys.modules)))"
+    done = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True, check=True)
+    loaded = done.stdout.split()
+    assert "vibrix.spec" in loaded
+    drawn = [name for name in loaded if name.startswith(("vibrix.layout", "klayout", "gdstk"))]
+    assert not drawn, f"vibrix.spec loads {', '.join(drawn)}"
 
 
 def test_every_case_is_present():

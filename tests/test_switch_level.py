@@ -8,9 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from vibrix import sizing
+from vibrix.sizing import dac as sizing
 from vibrix import spec as specs
-from vibrix.reference_charge import path_index
+from vibrix.sizing.reference_charge import path_index
 
 ROOT = Path(__file__).resolve().parent.parent
 STUDY = ROOT / "benches" / "studies" / "switch_level.py"

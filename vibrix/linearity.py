@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from vibrix.sizing import Dac, SizingError, largest_magnitude
+from vibrix.sizing.dac import Dac, SizingError, largest_magnitude
 
 # Ramp past plus and minus VR_P / 2, so that clipping shows as missing codes
 RAMP_OVER = 0.02

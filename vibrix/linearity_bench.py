@@ -13,7 +13,7 @@ import numpy as np
 from vibrix import linearity
 from vibrix import spec as specs
 from vibrix.placement import group_net
-from vibrix.sizing import Dac
+from vibrix.sizing.dac import Dac
 
 CELL = "cdac_array"
 DRIVEN = ("TP", "TN")

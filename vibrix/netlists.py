@@ -4,7 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from vibrix import kit, mosaic, spec as specs
+from vibrix import kit, spec as specs
+
+from vibrix.layout import mosaic
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 

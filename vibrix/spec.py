@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from vibrix import kit
-from vibrix.mos import OrderError, finger_order
+from vibrix.placement import OrderError, finger_order
 
 # Kit facts that bound the spec
 GRID_UM = 0.005

@@ -11,8 +11,8 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from vibrix import spec as specs
-from vibrix import compensation
-from vibrix.compensation import CONDITIONS
+from vibrix.sizing import compensation
+from vibrix.sizing.compensation import CONDITIONS
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))

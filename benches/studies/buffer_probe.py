@@ -15,7 +15,7 @@ from typing import NamedTuple
 
 import numpy
 
-from vibrix import resistor
+from vibrix.layout import resistor
 from vibrix import spec as specs
 
 HERE = Path(__file__).resolve().parent

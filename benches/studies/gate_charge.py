@@ -10,7 +10,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent.parent))
 import charge_probe  # noqa: E402
-from vibrix.compensation import CONDITIONS, GATE_CHARGES  # noqa: E402
+from vibrix.sizing.compensation import CONDITIONS, GATE_CHARGES  # noqa: E402
 
 DECK = HERE / "gate_charge.sp"
 FIGURES = ("driver_gate_fc_per_um", "sampling_gate_fc_per_um", "bank_gate_fc_per_um", "mim_unit_ff")

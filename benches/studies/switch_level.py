@@ -9,7 +9,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from vibrix import reference_charge, sizing
+from vibrix.sizing import dac as sizing, reference_charge
 from vibrix import spec as specs
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))

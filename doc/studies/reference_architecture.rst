@@ -10,7 +10,7 @@ The result in short: no candidate holds the 0.15 LSB share inside the current ro
 How the errors are counted
 --------------------------
 
-``vibrix.reference_study`` takes the charge that VR_P, VR_CM and VR_AD deliver in every phase of every slot of every code path from the sizing code's bookkeeping, and the charge of the reset that returns each end state to its sampling levels. It runs two conversions. The first starts with every reference at rest, then the reset draws its charge at the start of the second sampling phase, and the second conversion is judged. At every slot end of the second conversion the error of each reference is multiplied by its coupling to TP - TN there, and the sum is expressed in LSB. The worst is taken over all 1024 first paths and every second path. A second figure repeats the first path without end before the judged conversion, which is where the slow tap network settles.
+``vibrix.sizing.reference_study`` takes the charge that VR_P, VR_CM and VR_AD deliver in every phase of every slot of every code path from the sizing code's bookkeeping, and the charge of the reset that returns each end state to its sampling levels. It runs two conversions. The first starts with every reference at rest, then the reset draws its charge at the start of the second sampling phase, and the second conversion is judged. At every slot end of the second conversion the error of each reference is multiplied by its coupling to TP - TN there, and the sum is expressed in LSB. The worst is taken over all 1024 first paths and every second path. A second figure repeats the first path without end before the judged conversion, which is where the slow tap network settles.
 
 The error at the sampling edge itself cancels, because both sides sample the same plates on VR_P. What counts is how far each reference has moved from its level at that edge by each slot end.
 
@@ -32,11 +32,11 @@ Each event takes its charge from the decoupling at once. The model therefore ass
 
 You print the grid with::
 
-    .venv/bin/python -m vibrix.reference_study [--taps ideal] [--inductance-nh L]
+    .venv/bin/python -m vibrix.sizing.reference_study [--taps ideal] [--inductance-nh L]
 
 and write the event files that the probes below read with::
 
-    .venv/bin/python -m vibrix.reference_study --probe-events build/studies/events
+    .venv/bin/python -m vibrix.sizing.reference_study --probe-events build/studies/events
 
 The sizing report, section Reference architecture, prints the same grid around the spec's drive and the figures of that drive.
 
@@ -60,7 +60,7 @@ The deck keeps 0.172 mV of reset droop at the sampling edge where the bookkeepin
 The grid
 --------
 
-With VR_P behind R alone and ideal taps, the worst VR_P error over every pair of paths is as follows (``python -m vibrix.reference_study --taps ideal``). The last row is the decoupling area of the column, VR_P's 100 to 500 pF plus 20 pF on each tap, as pfets under both MIM layers at the densities of the decoupling density study.
+With VR_P behind R alone and ideal taps, the worst VR_P error over every pair of paths is as follows (``python -m vibrix.sizing.reference_study --taps ideal``). The last row is the decoupling area of the column, VR_P's 100 to 500 pF plus 20 pF on each tap, as pfets under both MIM layers at the densities of the decoupling density study.
 
 ========= ====== ====== ====== ====== ======
 R         100 pF 150 pF 200 pF 300 pF 500 pF
@@ -190,7 +190,7 @@ fvf_ab          0.347 / 0.363 / 0.330   0.333 / 0.333 / 0.316
 fvf_mirror      0.256 / 0.277 / 0.232   0.268 / 0.287 / 0.242
 =============== ======================= =======================
 
-The fit therefore carries the buffer into the bookkeeping within about 5%, and R alone does not: ``fvf_ab``'s 17.1 ohm alone gives 0.19 LSB at tt. With L in series the decoupling rings with the buffer at about 1 / (2 pi sqrt(L C)), 59 MHz for ``fvf_ab`` with 150 pF, so the error of each event stays near q / C for the first nanoseconds of the slot. The bookkeeping with an inductance shows what the loop must reach (``python -m vibrix.reference_study --taps ideal --inductance-nh L``).
+The fit therefore carries the buffer into the bookkeeping within about 5%, and R alone does not: ``fvf_ab``'s 17.1 ohm alone gives 0.19 LSB at tt. With L in series the decoupling rings with the buffer at about 1 / (2 pi sqrt(L C)), 59 MHz for ``fvf_ab`` with 150 pF, so the error of each event stays near q / C for the first nanoseconds of the slot. The bookkeeping with an inductance shows what the loop must reach (``python -m vibrix.sizing.reference_study --taps ideal --inductance-nh L``).
 
 ============ ===== ===== ===== ===== =====
 R_s, 150 pF  2 nH  5 nH  10 nH 20 nH 40 nH
@@ -298,9 +298,9 @@ Source      Two units. The lower unit's bottom plate is on VSS and the upper uni
 
 The plan lets the upper unit's top rise to 2 VR_P and then joins it to VR_P. The charge is the same either way. With the top wired to VR_P, no node of the cell rises above VR_P and only S1 of each source cell switches on VR_P, so the design review records this as a change of the architecture. Each unit is the array's 3.0 um cap_mim_m3_1, so the kit's capacitor corner moves the array and the bank alike. Every switch is an nfet_01v8 of 0.42 / 0.15 um, and the selected cells close 0.4 ns into the slot, with the step's own first event. Each compensated slot has cells of its own, and its cells stay closed until the next sampling phase.
 
-``vibrix.compensation`` makes the selection table. For every compensated slot and every decision prefix it takes the charge that the array moves through VR_P from the sizing code's walk of the decision tree, and closes the sink and source cells whose charge comes nearest. On a tie it takes the fewest cells, and then the fewest source cells. A cell's charge includes half the gate charge of one switch, which a sink's reset switch dumps on its unit as it opens and VR_P then refills, and which a source's S1 dumps into VR_P as it opens. The table is made at tt, at VR_P 0.55 V and with the top-plate parasitic that the linearity bench measured on the extracted array. You print it, the remainder of every slot at every condition and the worst error at each with::
+``vibrix.sizing.compensation`` makes the selection table. For every compensated slot and every decision prefix it takes the charge that the array moves through VR_P from the sizing code's walk of the decision tree, and closes the sink and source cells whose charge comes nearest. On a tie it takes the fewest cells, and then the fewest source cells. A cell's charge includes half the gate charge of one switch, which a sink's reset switch dumps on its unit as it opens and VR_P then refills, and which a source's S1 dumps into VR_P as it opens. The table is made at tt, at VR_P 0.55 V and with the top-plate parasitic that the linearity bench measured on the extracted array. You print it, the remainder of every slot at every condition and the worst error at each with::
 
-    .venv/bin/python -m vibrix.compensation
+    .venv/bin/python -m vibrix.sizing.compensation
 
 At another condition the table stays as it was made, and the bookkeeping takes that condition's parasitic, MIM unit, VR_P and switch charge. What remains of each slot is the table's quantisation, the spread of Cp and the switch charge. The bookkeeping then runs the reference study's network with the remainder in place of the array's charge, adds each used source cell's recharge and each used sink's opening to the reset, and takes the worst over every pair of first and second paths.
 
@@ -318,7 +318,7 @@ Three generated files feed the bookkeeping. Each names its command in its first 
      - Made by
    * - benches/studies/top_parasitic.toml
      - the top-plate parasitic of the extracted ``cdac_array``, the mean of the larger side over each corner's 40 linearity samples: 2.28%, 1.94% and 2.70% at tt, ss_hot and ff_cold
-     - ``python -m vibrix.compensation --parasitics-from build/signoff/frontend/spec/linearity`` after ``make check`` of this release
+     - ``python -m vibrix.sizing.compensation --parasitics-from build/signoff/frontend/spec/linearity`` after ``make check`` of this release
    * - benches/studies/gate_charge.toml
      - the gate charge per um of a driver, a sampling and a bank switch, and the capacitance of one MIM unit (19.845, 23.482 and 16.613 fF at tt, ss_hot and ff_cold), at every condition
      - ``python benches/studies/gate_charge.py``
@@ -372,7 +372,7 @@ The model lies within 2% of the devices at tt and ss_hot and within 6% at the fa
 How many slots
 ~~~~~~~~~~~~~~
 
-For each design the bank covers slots 1 to k with the fewest cells that let every prefix take its nearest selection, and k grows from 1 until the three corners hold 0.10 LSB. With the chosen buffer, decoupling and string below, ``python -m vibrix.compensation --grid --conditions tt,ss_hot,ff_cold`` prints the following.
+For each design the bank covers slots 1 to k with the fewest cells that let every prefix take its nearest selection, and k grows from 1 until the three corners hold 0.10 LSB. With the chosen buffer, decoupling and string below, ``python -m vibrix.sizing.compensation --grid --conditions tt,ss_hot,ff_cold`` prints the following.
 
 ============= ====== ======= ======= =======
 Slots 1 to k  Units  tt, LSB ss_hot  ff_cold
@@ -391,7 +391,7 @@ Slots 6 and 7 move about 12 fC and 6 fC at most and add nothing that matters, be
 Buffer, decoupling and string chosen again
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m vibrix.compensation --choose`` gives the fewest-slot bank of both buffers with 100 and 150 pF and with the string at one, two and four times its resistance. The current is the largest of the three corners, each at its own supply, and books the bank's sink charge and source recharge on top of the array's drawn charge, which bounds it from above. The area adds the bank, with its dummy ring, a guard ring and an estimate of 12 um2 a cell for its switches, to the plan's parts and the decoupling.
+``python -m vibrix.sizing.compensation --choose`` gives the fewest-slot bank of both buffers with 100 and 150 pF and with the string at one, two and four times its resistance. The current is the largest of the three corners, each at its own supply, and books the bank's sink charge and source recharge on top of the array's drawn charge, which bounds it from above. The area adds the bank, with its dummy ring, a guard ring and an estimate of 12 um2 a cell for its switches, to the plan's parts and the decoupling.
 
 ================ ===== ====== ====== ====== =========== ============ ========= ========= ============
 Buffer           C, pF String Slots  Units  Worst, LSB  Fit changed, Current,  Area, mm2 Probe, worst
@@ -420,7 +420,7 @@ Of the designs that hold with their fit changed, the least current is ``fvf_mirr
 The chosen design
 ~~~~~~~~~~~~~~~~~
 
-The bookkeeping rows come from ``python -m vibrix.compensation``, and the probe rows from ``bank_probe.py --events EVENTS --candidates fvf_mirror --decoupling-pf 150 --string-scales 4 --conditions all`` on the design's event files, written by ``python -m vibrix.compensation --probe-events EVENTS``. The files are the study's five pairs of paths and the worst pair of each corner with the bank, eight in all. The probe runs ``fvf_mirror`` from ``vrp_buffer.sp`` with its ideal bias and servo, 150 pF, the string of 44 kohm with 20 pF on each tap and the 25 pF bridge, the array's charges as current pulses scaled by the condition's VR_P and MIM unit, and every cell of the bank as the kit's devices.
+The bookkeeping rows come from ``python -m vibrix.sizing.compensation``, and the probe rows from ``bank_probe.py --events EVENTS --candidates fvf_mirror --decoupling-pf 150 --string-scales 4 --conditions all`` on the design's event files, written by ``python -m vibrix.sizing.compensation --probe-events EVENTS``. The files are the study's five pairs of paths and the worst pair of each corner with the bank, eight in all. The probe runs ``fvf_mirror`` from ``vrp_buffer.sp`` with its ideal bias and servo, 150 pF, the string of 44 kohm with 20 pF on each tap and the 25 pF bridge, the array's charges as current pulses scaled by the condition's VR_P and MIM unit, and every cell of the bank as the kit's devices.
 
 ================= ============== ============== ============
 Condition         Bookkeeping,   Probe, worst   Slot of the
@@ -485,8 +485,8 @@ Files
 ================================================= ============================================================
 File                                              Contents
 ================================================= ============================================================
-vibrix/reference_study.py                         the bookkeeping, the grid and the event files
-vibrix/supply.py                                  the front end's own supply currents
+vibrix/sizing/reference_study.py                  the bookkeeping, the grid and the event files
+vibrix/sizing/supply.py                           the front end's own supply currents
 benches/studies/reference_corners.lib             fet, resistor and capacitor corners joined
 benches/studies/charge_probe.py                   event files to current pulses, slot-end errors in LSB
 benches/studies/switch_level.py                   switch-level deck of the whole array
@@ -495,14 +495,14 @@ benches/studies/coarse_reset.sp, coarse_probe.py   coarse reset reference and it
 benches/studies/taps_probe.py                     tap drives on the kit's string
 benches/studies/gate_charge.sp, gate_charge.py    gate charge of a driver, a sampling and a bank switch, and one
                                                   MIM unit, at every condition of the compensation study
-vibrix/compensation.py                            the bank's selection table, its bookkeeping, current, area and
+vibrix/sizing/compensation.py                     the bank's selection table, its bookkeeping, current, area and
                                                   choice, and its event files
 benches/studies/compensation_bank.sp              the bank's sink and source cells with the kit's devices
 benches/studies/bank_probe.py                     the bank with a buffer, the string and the taps on event files
 benches/studies/buffer_fits.toml                  buffer fits at every condition, from ``buffer_probe.py --fits``
 benches/studies/gate_charge.toml                  gate charges and the MIM unit, from ``gate_charge.py``
 benches/studies/top_parasitic.toml                the extracted array's top-plate parasitic, from
-                                                  ``python -m vibrix.compensation --parasitics-from``
+                                                  ``python -m vibrix.sizing.compensation --parasitics-from``
 ================================================= ============================================================
 
 Each probe's tests sit in ``tests/`` under the probe's name, and they run in ``make test``.

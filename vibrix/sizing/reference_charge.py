@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from vibrix import sizing
+from vibrix.sizing import dac as sizing
 
 # Slot timing of the plan, section Timing of one bit slot, from the decision of each slot
 SLOT_S = 2.5e-9

@@ -1,7 +1,7 @@
 """Guard rings"""
 
 from vibrix import kit
-from vibrix.draw import Drawing
+from vibrix.layout.draw import Drawing
 
 # Enclosures of the ring's layers, um
 CUT_ENCLOSURE = 0.2

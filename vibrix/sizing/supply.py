@@ -2,8 +2,8 @@
 
 import numpy as np
 
-from vibrix import sizing
-from vibrix.reference_charge import ReferenceChargeError, check_positive
+from vibrix.sizing import dac as sizing
+from vibrix.sizing.reference_charge import ReferenceChargeError, check_positive
 
 # Sample rate and supply of the plan, section Operating point
 SAMPLE_RATE_HZ = 20e6

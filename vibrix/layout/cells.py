@@ -8,12 +8,12 @@ from pathlib import Path
 import gdstk
 
 from vibrix import kit, spec as specs
-from vibrix.draw import Drawing
-from vibrix.guard import guard_ring
-from vibrix.mim import mim_array, mim_unit
-from vibrix.mos import mos_mirror, mos_pair
-from vibrix.mosaic import mosaic
-from vibrix.resistor import res_string
+from vibrix.layout.draw import Drawing
+from vibrix.layout.guard import guard_ring
+from vibrix.layout.mim import mim_array, mim_unit
+from vibrix.layout.mos import mos_mirror, mos_pair
+from vibrix.layout.mosaic import mosaic
+from vibrix.layout.resistor import res_string
 
 # Guarded device of the guard-ring test cells: one 3 um MIM unit
 RING_TEST_UNIT = 3.0

@@ -1,7 +1,7 @@
 """Abutment mosaic of the primitives"""
 
 from vibrix import kit
-from vibrix.draw import Drawing, snap
+from vibrix.layout.draw import Drawing, snap
 
 # Test cell of each primitive of the library, in mosaic order
 PRIMITIVES = (

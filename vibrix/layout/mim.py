@@ -1,6 +1,6 @@
 """Common-centroid MIM array"""
 
-from vibrix.draw import Drawing
+from vibrix.layout.draw import Drawing
 from vibrix.placement import DUMMY, SIDE, place, row_side
 
 # Unit geometry, um from the lower-left corner of the capm

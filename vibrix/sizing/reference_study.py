@@ -10,9 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from vibrix import sizing
+from vibrix.sizing import dac as sizing
 from vibrix import spec as specs
-from vibrix.reference_charge import (TIE, ReferenceChargeError, check_positive, path_index, path_text, switch_charges,
+from vibrix.sizing.reference_charge import (TIE, ReferenceChargeError, check_positive, path_index, path_text, switch_charges,
                                      walk_to_ends)
 
 # References with a network of their own; VSS is ideal
@@ -478,7 +478,7 @@ def events(spec, drive_paths, timing=None, charge_tree=None):
     reset = charge_tree.reset[path_index(first)]
     index = path_index(second)
     return {
-        "generator": "vibrix.reference_study.events, the first-order bookkeeping of the default spec",
+        "generator": "vibrix.sizing.reference_study.events, the first-order bookkeeping of the default spec",
         "paths": [first, second],
         "slot_ends_s": [timing.period_s + timing.sampling_s + k * timing.slot_s for k in range(1, depth + 1)],
         "lsb_v": charge_tree.lsb,

@@ -25,7 +25,7 @@ RUNS = 400
 HOT_CELSIUS = 125.0
 
 # Judge against the rows of the locked specification table, so that sizing and sign-off share one limit
-LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "frontend.limits.toml"
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "frontend.limits.toml"
 
 REFERENCES = ("VR_P", "VR_CM", "VR_AD", "VSS")
 SEQUENCES = ("corrected", "plan", "conventional", "doubled")

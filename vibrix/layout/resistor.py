@@ -3,8 +3,8 @@
 import math
 from dataclasses import dataclass
 
-from vibrix.draw import Drawing, snap
-from vibrix.guard import guard_ring
+from vibrix.layout.draw import Drawing, snap
+from vibrix.layout.guard import guard_ring
 from vibrix.spec import GRID_UM
 
 # Unit geometry, um, with the body along y

@@ -5,11 +5,11 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from vibrix import compensation, reference_charge, reference_study, sizing, supply
+from vibrix.sizing import compensation, dac as sizing, reference_charge, reference_study, supply
 from vibrix import spec as specs
 
-COMMAND = "python -m vibrix.sizing_report"
-REPORT = Path(__file__).resolve().parent.parent / "doc" / "sizing_report.rst"
+COMMAND = "python -m vibrix.sizing.report"
+REPORT = Path(__file__).resolve().parents[2] / "doc" / "sizing_report.rst"
 
 
 def progress(message):

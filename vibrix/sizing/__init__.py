@@ -1,0 +1,1 @@
+"""Charge bookkeeping and sizing of the front end"""

@@ -58,15 +58,15 @@ Every port is labelled in the top cell.
 
 | Function | Draws | Returns |
 |---|---|---|
-| `vibrix.mim.mim_array(spec)` | cap_mim_m3_1 units in named groups, each point-symmetric about the array centre, with a complete ring of dummies on VSS | the drawing (cell, ports and abutment box), the centroid of every group and the placement |
-| `vibrix.guard.guard_ring(kind, box)` | a closed p+ ring (`"sub"`) or an n+ ring in n-well (`"nwell"`) around a box, with li1 and met1 over the whole ring | the drawing with the ring's port |
-| `vibrix.resistor.res_string(spec)` | res_high_po units of one model width side by side, joined head to head on met1 in a serpentine, with a dummy unit at each end and a substrate guard ring | the drawing and the tap list (node, the units on either side, its place and its port) |
-| `vibrix.mos.mos_pair(spec)` | two nfet_01v8 or pfet_01v8 devices with interleaved fingers on one shared diffusion in common-centroid order, a dummy finger at each end with its gate on the rail, and a guard ring of the device's kind | the drawing and the centroid of each device |
-| `vibrix.mos.mos_mirror(spec)` | a reference and one or more outputs at whole ratios, in drain-sharing finger pairs placed mirror-symmetric about the row's centre, with dummies and a guard ring | the drawing and the centroid of every device |
+| `vibrix.layout.mim.mim_array(spec)` | cap_mim_m3_1 units in named groups, each point-symmetric about the array centre, with a complete ring of dummies on VSS | the drawing (cell, ports and abutment box), the centroid of every group and the placement |
+| `vibrix.layout.guard.guard_ring(kind, box)` | a closed p+ ring (`"sub"`) or an n+ ring in n-well (`"nwell"`) around a box, with li1 and met1 over the whole ring | the drawing with the ring's port |
+| `vibrix.layout.resistor.res_string(spec)` | res_high_po units of one model width side by side, joined head to head on met1 in a serpentine, with a dummy unit at each end and a substrate guard ring | the drawing and the tap list (node, the units on either side, its place and its port) |
+| `vibrix.layout.mos.mos_pair(spec)` | two nfet_01v8 or pfet_01v8 devices with interleaved fingers on one shared diffusion in common-centroid order, a dummy finger at each end with its gate on the rail, and a guard ring of the device's kind | the drawing and the centroid of each device |
+| `vibrix.layout.mos.mos_mirror(spec)` | a reference and one or more outputs at whole ratios, in drain-sharing finger pairs placed mirror-symmetric about the row's centre, with dummies and a guard ring | the drawing and the centroid of every device |
 
 Each primitive closes its drawing with an abutment box on the kit's boundary layer. The box keeps a keep-out of each layer clear inside its edge, so two boxes that touch meet every spacing rule. The keep-out is half the layer's own spacing, raised where a rule between two layers (`kit.CROSS_SPACING`, such as n-well to n diffusion or the precision resistor to diffusion) needs more than the two halves give.
 
-The pair's contacts alternate drain and source along the row, and each drain between two fingers joins two fingers of one device, so the order ABBA puts drains of A at both ends. The mirror's fingers come in pairs that share a drain, with sources at both ends on the rail. `vibrix.mos.finger_order` refuses a finger count that cannot share diffusion this way or has no common centroid.
+The pair's contacts alternate drain and source along the row, and each drain between two fingers joins two fingers of one device, so the order ABBA puts drains of A at both ends. The mirror's fingers come in pairs that share a drain, with sources at both ends on the rail. `vibrix.layout.mos.finger_order` refuses a finger count that cannot share diffusion this way or has no common centroid.
 
 The mosaic cell `abutment_mosaic` places the test cells of the MIM array, both guard rings, the string, both pairs and both mirrors in a row and again in a column. The order is a walk that puts every ordered pair of primitives side by side once, the same primitive twice included, so each primitive meets every other on its left and right and above and below. The primitives' ground nets are one net, VSS, because they all tap the substrate. The planted fault `abutment_box_tight` halves every keep-out, and the mosaic's DRC catches it.
 
@@ -97,13 +97,13 @@ The `[string]` section describes the primitive's test cell `res_string_ref`, the
 
 ## Sizing before drawing
 
-`make` runs `vibrix.sizing_report` before it draws. It models every capacitor with its bottom-plate voltage, conserves charge on the floating top plates, and steps through the switching sequence. The build stops if the mean plus three sigma of the largest |DNL| or |INL| of the array's Monte Carlo misses its limit. The committed report `doc/sizing_report.rst` gives every figure with the command that made it.
+`make` runs `vibrix.sizing.report` before it draws. It models every capacitor with its bottom-plate voltage, conserves charge on the floating top plates, and steps through the switching sequence. The build stops if the mean plus three sigma of the largest |DNL| or |INL| of the array's Monte Carlo misses its limit. The committed report `doc/sizing_report.rst` gives every figure with the command that made it.
 
-`vibrix.reference_charge` keeps the charge that VR_P, VR_CM, VR_AD and VSS deliver in every phase of every slot of every code path. It feeds the VR_P charge through a first-order buffer, whose output resistance and decoupling are the spec's `[buffer]` fields (28.3 ohm and 150 pF by default), and multiplies the VR_P error at every slot end by the VR_P coupling there. The sizing report judges the claim that charge averaging halves the ripple by that product, BCA-SS against conventional steps of equal size.
+`vibrix.sizing.reference_charge` keeps the charge that VR_P, VR_CM, VR_AD and VSS deliver in every phase of every slot of every code path. It feeds the VR_P charge through a first-order buffer, whose output resistance and decoupling are the spec's `[buffer]` fields (28.3 ohm and 150 pF by default), and multiplies the VR_P error at every slot end by the VR_P coupling there. The sizing report judges the claim that charge averaging halves the ripple by that product, BCA-SS against conventional steps of equal size.
 
 ## Reference architecture
 
-`vibrix.reference_study` carries the charge of every event of two conversions and the reset between them through the network of all three references: the VR_P buffer as R, or R in series with L, with its decoupling, and the res_high_po string with the taps' decoupling. It gives the error that VR_P, VR_CM and VR_AD put on TP - TN at every slot end of the second conversion, over every pair of paths, in LSB. `python -m vibrix.reference_study` prints its grid against R and C with the decoupling area of each column, and `--probe-events FOLDER` writes the charge-event files that the transistor probes in `benches/studies/` read.
+`vibrix.sizing.reference_study` carries the charge of every event of two conversions and the reset between them through the network of all three references: the VR_P buffer as R, or R in series with L, with its decoupling, and the res_high_po string with the taps' decoupling. It gives the error that VR_P, VR_CM and VR_AD put on TP - TN at every slot end of the second conversion, over every pair of paths, in LSB. `python -m vibrix.sizing.reference_study` prints its grid against R and C with the decoupling area of each column, and `--probe-events FOLDER` writes the charge-event files that the transistor probes in `benches/studies/` read.
 
 The study Reference architecture, under `doc/studies/`, used it with probes at tt, ss_hot and ff_cold to choose the references. No candidate holds the references' 0.15 LSB share of the settling row inside the 300 uA current row. The best combination that it found, which holds the current and area rows, is below. The figures come from the study's probe runs, which it names with their commands. The compensation study that follows chose the buffer, the decoupling and the string again with the bank in place, and the spec holds that choice.
 
@@ -115,13 +115,13 @@ The study Reference architecture, under `doc/studies/`, used it with probes at t
 | Reset | on the fine VR_P | |
 | Front end | | 291 uA at ff_cold, 0.0488 mm2 |
 
-`benches/studies/switch_level.py` checks the bookkeeping against a switch-level deck of the whole array (0.2873 against 0.2862 LSB at 40 ohm and 150 pF). `vibrix.supply` gives the front end's own supply current, the gate charge of the drivers and the bootstrapped switches and the charge that the array draws, which the sizing report prints.
+`benches/studies/switch_level.py` checks the bookkeeping against a switch-level deck of the whole array (0.2873 against 0.2862 LSB at 40 ohm and 150 pF). `vibrix.sizing.supply` gives the front end's own supply current, the gate charge of the drivers and the bootstrapped switches and the charge that the array draws, which the sizing report prints.
 
 ## VR_P charge compensation
 
 A bank of MIM cells on VR_P supplies or absorbs the charge that the array moves through VR_P in slots 1 to 5, so that the buffer sees only the remainder. A sink cell is one unit, discharged to VSS during sampling, that takes C VR_P when it closes. A source cell is two units, charged in parallel from VR_P during sampling and stacked in series in its slot, that gives C VR_P / 2. Every charge of the bank scales with VR_P, as the array's own does.
 
-`vibrix.compensation` makes the selection table, the cells that close in each slot for each decision prefix, from the spec and the top-plate parasitic that the linearity bench measured on the extracted array. It then runs the reference study's bookkeeping with the remainder in place of the array's charge. `python -m vibrix.compensation` prints the table, the remainder of each slot at every corner and crossing, and the worst error of the three references at each. `--choose` prints the bank of the fewest slots for every buffer, decoupling and string of the study, and `--probe-events FOLDER` writes the event files that `benches/studies/bank_probe.py` runs with the kit's devices. The sizing report prints the table in its section VR_P charge compensation.
+`vibrix.sizing.compensation` makes the selection table, the cells that close in each slot for each decision prefix, from the spec and the top-plate parasitic that the linearity bench measured on the extracted array. It then runs the reference study's bookkeeping with the remainder in place of the array's charge. `python -m vibrix.sizing.compensation` prints the table, the remainder of each slot at every corner and crossing, and the worst error of the three references at each. `--choose` prints the bank of the fewest slots for every buffer, decoupling and string of the study, and `--probe-events FOLDER` writes the event files that `benches/studies/bank_probe.py` runs with the kit's devices. The sizing report prints the table in its section VR_P charge compensation.
 
 The study VR_P charge compensation, in `doc/studies/reference_architecture.rst`, chose the design that the spec's `[buffer]` and `[compensation]` sections hold. The figures below come from the runs that it names.
 
@@ -217,7 +217,7 @@ The goals hold both errors to 0.2% and the resistance between 9180 and 13170 ohm
 | ss_hot | 13165.9 | 13165.94 | 0.625 | 0.5 |
 | ff_cold | 9187.03 | 9187.03 | 0.625 | 0.5 |
 
-The simulated figures come from `signoff run signoff/frontend.toml -v` on this release, and the hand calculation from `vibrix.resistor.spec_figures`, which applies the kit's model of res_high_po (head and body terms, corner shifts and temperature coefficients) to the drawn lengths. `tests/test_resistor.py` compares it with an ngspice run of the schematic, and draws a string with one unit 1 um longer, extracts it with `signoff extract` and checks that the ratios move to 0.628843 and 0.505124 as the calculation says.
+The simulated figures come from `signoff run signoff/frontend.toml -v` on this release, and the hand calculation from `vibrix.layout.resistor.spec_figures`, which applies the kit's model of res_high_po (head and body terms, corner shifts and temperature coefficients) to the drawn lengths. `tests/test_resistor.py` compares it with an ngspice run of the schematic, and draws a string with one unit 1 um longer, extracts it with `signoff extract` and checks that the ratios move to 0.628843 and 0.505124 as the calculation says.
 
 Without mismatch the ratios are exact, so the 0.2% goals say only that the units are drawn equal. Over 40 mismatch samples at tt the ratios spread further, and the stretch rows `string_vr_ad_mismatch` and `string_vr_cm_mismatch` print them as misses of the same 0.2%.
 
@@ -249,7 +249,9 @@ The goals come from the plan's reference buffer. The gain stage's offset moves V
 
 | Path | Contents |
 |---|---|
-| vibrix/ | the package: spec, kit layers, drawing helpers, placement, primitives, the abutment mosaic, cells, schematics, sizing, reference charge, the reference study, the compensation bank's bookkeeping, supply current, rules, the linearity bench and the Pelgrom hand calculation |
+| vibrix/ | the package's ground: kit layers, placement geometry with the finger-order rule, and the spec; and what judges and measures built cells: schematics, the own rules, the linearity bench and the Pelgrom hand calculation |
+| vibrix/layout/ | drawing helpers, the primitives, the abutment mosaic and the cells |
+| vibrix/sizing/ | the sizing code of the DAC (`dac`), reference charge, the reference study, supply current, the compensation bank's bookkeeping and the generated sizing report (`report`) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ holds inputs written here and tests/faults/ the planted faults |
 | benches/ | ngspice decks: the primitives' benches, and studies and scratch benches outside sign-off |
