@@ -130,7 +130,7 @@ The review of the first capacitor array found two more cases.
    * - 17
      - The sizing report judged the claim that charge averaging halves the ripple by the VR_P coupling alone, which is 1.00 at equal steps. The ripple that reaches the output is the VR_P error times the coupling, and the error comes from the charge that each step moves through VR_P.
      - moderate
-     - The sizing code keeps the charge of VR_P, VR_CM, VR_AD and VSS in every slot of every path, and judges the claim by the VR_P error times the coupling at every slot end, through the first-order buffer of the spec. At the plan's 40 ohm and 150 pF BCA-SS left 0.406 times the worst of conventional steps of equal size, and at the spec's buffer, 28.3 ohm since the compensation study, it leaves 0.431, so the claim holds. Row R2 gives how it depends on the buffer. The coupling ratio (1.00) and the ratio against the doubled step of the reference paper (0.099 at the spec's buffer) stand beside it in the sizing report.
+     - The sizing code keeps the charge of VR_P, VR_CM, VR_AD and VSS in every slot of every path, and judges the claim by the VR_P error times the coupling at every slot end, through the first-order buffer of the spec. At the plan's 40 ohm and 150 pF BCA-SS left 0.406 times the worst of conventional steps of equal size, and at the spec's buffer, 31.4 ohm in series with 28.3 nH since the compensation study was run again in the kit's mode of ngspice (row B1), it leaves 0.427, so the claim holds. Row R2 gives how it depends on the buffer. The coupling ratio (1.00) and the ratio against the doubled step of the reference paper (0.097 at the spec's buffer) stand beside it in the sizing report.
      - ``test_msb_charge_at_no_parasitic_by_hand`` (3.61 Cu VR_P returned against 6.99 drawn), ``test_default_design_halves_the_ripple``; later the ripple bench (``vibrix:stretch:ripple_ratio``).
    * - 18
      - A deleted inner dummy in a corner slot of the 24 by 24 grid left the ring complete, LVS unchanged and the own rules passing, while two signal units lost a neighbour.
@@ -186,7 +186,7 @@ Findings of the reference architecture study
      - The bookkeeping takes R in series with L, fitted to the buffer's impedance at 1 and 100 MHz, and then lies within about 5% of the transistor probe. The spec's ``[buffer]`` holds both.
      - ``test_buffer_inductance_by_hand``; the buffer probe's fit against the bookkeeping in the reference architecture study.
    * - R2
-     - The claim that charge averaging halves the ripple depends on the buffer's speed. Against conventional steps of equal size it gives 0.406 at the plan's 40 ohm and 150 pF, 0.444 at the first chosen buffer's 24.2 ohm, 0.431 at the spec's 28.3 ohm, and 0.534 at 17.1 ohm, where the claim fails.
+     - The claim that charge averaging halves the ripple depends on the buffer's speed. Against conventional steps of equal size it gives 0.406 at the plan's 40 ohm and 150 pF, 0.444 at the first chosen buffer's 24.2 ohm, 0.431 at 28.3 ohm with 23.7 nH, 0.427 at the spec's 31.4 ohm with 28.3 nH, and 0.534 at 17.1 ohm, where the claim fails.
      - moderate
      - None yet, because the ripple row is a stretch row. The sizing report judges the claim at the spec's buffer.
      - ``test_default_design_halves_the_ripple``; later the ripple bench at three corners (``vibrix:stretch:ripple_ratio``).
@@ -218,12 +218,12 @@ The review of the VR_P charge compensation found three cases before the bank was
    * - 22
      - Compensation units charged from VDD do not track VR_P. On the path ``++++++++++`` at VR_P 0.6 V and 1.62 V they left 33 fC of the B3r step's 130.9 fC at slot 2, 0.093 LSB behind the ss_hot fit, and 0.112 LSB at 1.98 V with VR_P at 0.5 V.
      - serious
-     - Every charge of the bank scales with VR_P: a sink cell takes C VR_P and a source cell gives C VR_P / 2, and the selection table comes from the extracted array's top-plate parasitic. The bookkeeping runs at the corners and the crossings, with 1.98 V at VR_P 0.5 V and 1.62 V at VR_P 0.6 V, where the chosen design leaves 0.053 and 0.089 LSB.
-     - ``test_slot_one_by_hand``, ``test_slot_two_by_hand_at_a_higher_vr_p``, ``test_mim_corner_scales_the_charges_but_not_the_lsb``; ``python -m vibrix.sizing.compensation`` at nine conditions; the bank probe's cell-charge runs and its event runs at ``ff_cold_vr_p_low`` and ``ss_hot_vr_p_high`` (0.053 and 0.092 LSB).
+     - Every charge of the bank scales with VR_P: a sink cell takes C VR_P and a source cell gives C VR_P / 2, and the selection table comes from the extracted array's top-plate parasitic. The bookkeeping runs at the corners and the crossings, with 1.98 V at VR_P 0.5 V and 1.62 V at VR_P 0.6 V, where the chosen design leaves 0.0538 and 0.0924 LSB with the buffer fits of the kit's mode of ngspice (row B1).
+     - ``test_slot_one_by_hand``, ``test_slot_two_by_hand_at_a_higher_vr_p``, ``test_mim_corner_scales_the_charges_but_not_the_lsb``; ``python -m vibrix.sizing.compensation --conditions`` at the eight conditions other than ``ss_cold``, where the buffer has no fit (row C2); the bank probe's cell-charge runs, and its event runs in the kit's mode on ``build/studies/bank_events_kit`` at ``ff_cold_vr_p_low`` and ``ss_hot_vr_p_high`` (0.0535 and 0.0967 LSB).
    * - 23
      - The current budget counted the compensation bank as a saving, and took every C V f at 1.8 V.
      - moderate
-     - The bank's sink charge, source recharge and switch gate charge are booked on top of the array's drawn charge, and every gate charge at the corner's own supply. The bank costs 16 to 19 uA, and with the plan's 11 kohm string the chosen buffer books 310.0 uA at ff_cold. The reference string at four times its resistance brings it to 265.1 uA. ``fvf_ab`` books 229 to 260 uA but misses the target (row C1).
+     - The bank's sink charge, source recharge and switch gate charge are booked on top of the array's drawn charge, and every gate charge at the corner's own supply. The bank costs 16 to 19 uA, and with the plan's 11 kohm string the chosen buffer booked 310.0 uA at ff_cold. The reference string at four times its resistance brought it to 265.1 uA, and the buffer's fits in the kit's mode of ngspice (row B1) to 240.0 uA at ss_hot, the largest of the three corners. ``fvf_ab`` books 229 to 260 uA but misses the target (row C1).
      - ``test_bank_current_by_hand``; the sizing report's section VR_P charge compensation; later the current bench (``frontend:spec:supply_current``).
    * - 24
      - The bank had no room for its dummy ring in the area budget.
@@ -248,7 +248,7 @@ These rows come from designing the bank, from its transistor probe and from choo
    * - C1
      - ``fvf_ab`` with 150 pF and the string at twice its resistance holds the target as fitted (0.081 LSB, probe 0.088 LSB) at the least current, 229 uA. With 20% less R it reaches 0.256 LSB and with 25% more L 0.185 LSB, and with the plan's string or the four-times string it misses as fitted (0.108 and 0.141 LSB). Its figure rests on where its ringing falls against the slot ends.
      - serious
-     - A design must also hold 0.10 LSB with its fitted R or L 20% lower or 25% higher. Of the designs that do, ``fvf_mirror`` with 150 pF and the string at four times its resistance takes the least current (0.094 LSB at worst with the fit changed).
+     - A design must also hold 0.10 LSB with its fitted R or L 20% lower or 25% higher. Of the designs that do, ``fvf_mirror`` with 150 pF and the string at four times its resistance takes the least current (0.094 LSB at worst with the fit changed, 0.098 LSB with the fits in the kit's mode of ngspice).
      - ``test_fit_margin_takes_the_worst_change``, ``test_pick_takes_least_current_then_least_area``; ``python -m vibrix.sizing.compensation --choose``.
    * - C2
      - Both buffers starve at ss, 1.62 V and -40 C. The follower's drain sits only 52 to 84 mV above VR_P, ``fvf_mirror`` with the plan's string finds no working operating point, and with the 44 kohm string the bank probe gives 1.70 LSB. A first probe run with the plan's string and the bank left open gave 1.14 LSB.
@@ -328,3 +328,23 @@ These rows come from drawing the string, the pair, the mirror and the abutment m
      - minor
      - None. The DS steps depend on VR_AD - VR_CM against VR_P / 8, whose three sigma spread over the same samples is 1.5%, or 0.06 LSB on the 4 LSB step. In 30-sample scratch runs of the bench, a wider unit of 5.73 um halved the spread at 2.6 times the area and still missed 0.2% on VR_CM.
      - The stretch rows ``string_vr_ad_mismatch`` and ``string_vr_cm_mismatch`` of ``signoff sim signoff/frontend.toml res_taps --corner tt --samples 40``, which print the miss.
+
+Findings of the reference buffer cell
+-------------------------------------
+
+These rows come from the reference buffer cell, whose benches compare it with the buffer probe of the compensation study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - The study's buffer, charge and bank probes ran ngspice in its default mode, where a device of several fingers reads other model parameters than the same fingers drawn one by one. One nfet of 28 fingers of 2/0.5 um carried 7.87 uA there against 17.10 uA in 28 single fingers, so the probes ran every buffer at another operating point. The chosen ``fvf_mirror`` with the string at four times its resistance drew 170.0, 165.8 and 171.2 uA at tt, ss_hot and ff_cold instead of 147.1, 153.0 and 139.3 uA, and its fit at ss_hot was 28.3 ohm in series with 23.7 nH instead of 31.4 ohm with 28.3 nH.
+     - moderate
+     - The probes run in the kit's mode, ``ngbehavior=hsa``, as the kit's start-up file and signoff do. The buffer fits, the spec's ``[buffer]``, the sizing report and the section VR_P charge compensation of the reference architecture study were made again. The choice stays ``fvf_mirror`` with 150 pF and the string at four times its resistance, now at 240.0 uA at ss_hot instead of 265.1 uA at ff_cold. Its worst error by bookkeeping rises from 0.0853 to 0.0880 LSB at ss_hot, and from 0.094 to 0.0975 LSB with the fit changed. In the bank probe it rises from 0.0921 to 0.0967 LSB at ``ss_hot_vr_p_high``.
+     - ``test_fingered_device_matches_single_fingers`` with the case ``fingered_sink.sp``; ``buffer_probe.py --fits`` (the command in the header of ``benches/studies/buffer_fits.toml``), ``python -m vibrix.sizing.compensation --choose`` and the bank probe on ``build/studies/bank_events_kit``, all in the kit's mode.

@@ -300,3 +300,14 @@ def test_timestep_abort_raises(tmp_path):
 def test_abort_lines_are_found(text, count):
     print(f"checking that {count} abort lines are found")
     assert len(probe.aborted(text)) == count
+
+
+FINGERED_DECK = ROOT / "tests" / "cases" / "charge_probe" / "fingered_sink.sp"
+
+
+def test_fingered_device_matches_single_fingers(tmp_path):
+    print("running one nfet of 28 fingers against 28 nfets of one finger")
+    measured = probe.run(FINGERED_DECK.read_text(), tmp_path, names=["fingered_ua", "single_ua"])
+    print(f"fingered {measured['fingered_ua']:.3f} uA, single fingers {measured['single_ua']:.3f} uA")
+    assert measured["single_ua"] > 1.0
+    assert measured["fingered_ua"] == pytest.approx(measured["single_ua"], rel=0.005)

@@ -423,3 +423,28 @@ def test_pick_keeps_the_current_row(current, picked):
     assert compensation.current_row_ua() == 300.0
     found = compensation.pick([made_design(current, 0.05)])
     assert (found is not None) is picked
+
+
+def test_conditions_without_a_fit_are_printed_as_not_fitted(three_corners, capsys):
+    print("running the study with a condition that the fits lack")
+    assert compensation.main(["--candidate", "made_up", "--string-scale", "1", "--conditions", "tt,ss_cold,ss_hot"]) == 0
+    out = capsys.readouterr().out
+    print(out[-600:])
+    assert "ss_cold              not fitted:" in out
+    assert "has no entry for candidate made_up, condition ss_cold" in out
+    assert any(line.startswith("ss_hot ") and "not fitted" not in line for line in out.splitlines())
+
+
+def test_missing_fit_at_the_table_condition_fails(three_corners, tmp_path):
+    fits = tmp_path / "fits.toml"
+    text = THREE["fits"].read_text()
+    fits.write_text(text.replace('condition = "tt"', 'condition = "ff_hot"'))
+    with pytest.raises(compensation.CompensationError, match="has no entry"):
+        compensation.fitted_places("made_up", ["tt", "ss_hot"], 1, fits=fits)
+
+
+def test_garbled_fit_fails_even_where_others_are_missing(three_corners, tmp_path):
+    fits = tmp_path / "fits.toml"
+    fits.write_text(THREE["fits"].read_text().replace('condition = "ss_hot"', 'condition = "ss_hot"\ncondition = "x"'))
+    with pytest.raises(compensation.CompensationError):
+        compensation.fitted_places("made_up", ["tt", "ss_cold"], 1, fits=fits)

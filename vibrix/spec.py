@@ -79,8 +79,8 @@ DEFAULT = {
     # plan's resistance, and a MIM bridge between the taps
     "buffer": {
         "candidate": "fvf_mirror",
-        "output_ohm": 28.3,
-        "inductance_nh": 23.7,
+        "output_ohm": 31.4,
+        "inductance_nh": 28.3,
         "decoupling_pf": 150.0,
         "string_scale": 4,
         "tap_decoupling_pf": 20.0,

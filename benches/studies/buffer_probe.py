@@ -455,7 +455,7 @@ def run_ngspice(deck_text, folder, stem, core):
     """Run one deck and return its output; raise RuntimeError if ngspice fails or reports an error."""
     path = Path(folder) / f"{stem}.sp"
     path.write_text(deck_text)
-    command = ["ngspice", "-b", "-n", path.name]
+    command = ["ngspice", "-b", "-n", *charge_probe.KIT_MODE, path.name]
     if core is not None:
         command = ["taskset", "-c", str(core)] + command
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)

@@ -41,6 +41,12 @@ ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 # the abort reads as valid.
 ABORT = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
+# Read the kit's devices in the compatibility mode that its own ngspice start-up
+# file sets, as signoff does. In ngspice's default mode a device of several
+# fingers reads other model parameters, and the chosen buffer's supply at tt
+# read 170 uA instead of 147 uA.
+KIT_MODE = ("-D", "ngbehavior=hsa")
+
 
 def progress(message):
     print(message, file=sys.stderr, flush=True)
@@ -306,7 +312,7 @@ def run(deck_text, folder, core=None, names=None):
     path.write_text(deck_text)
 
     # Run ngspice without any .spiceinit, so that no local setting changes the run
-    command = ["ngspice", "-b", "-n", path.name]
+    command = ["ngspice", "-b", "-n", *KIT_MODE, path.name]
     if core is not None:
         command = ["taskset", "-c", str(core)] + command
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)

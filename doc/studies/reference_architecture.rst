@@ -5,7 +5,7 @@ The array's bottom plates hang on three references. VR_P comes from a buffer, an
 
 The design review found that the plan's numbers miss that share (its findings 19 to 21). This study finds out which buffer, decoupling, reset source, tap drive and split of the conversion period come closest, first by bookkeeping over every code path and then by probes with the kit's models. No reference cell is drawn here.
 
-The result in short: no candidate holds the 0.15 LSB share inside the current row by drive alone. The best buffer found within the current row leaves VR_P alone at 0.29 LSB at ss_hot. A bank of MIM cells that compensates the VR_P charge of slots 1 to 5 at its source then brings the three references to 0.09 LSB or less at every corner and crossing but one, with the buffer and decoupling chosen again and the string at four times its resistance. The section VR_P charge compensation gives that design, which the spec holds.
+The result in short: no candidate holds the 0.15 LSB share inside the current row by drive alone. The best buffer found within the current row leaves VR_P alone at 0.29 LSB at ss_hot. A bank of MIM cells that compensates the VR_P charge of slots 1 to 5 at its source then brings the three references below 0.10 LSB at every corner and crossing but one, with the buffer and decoupling chosen again and the string at four times its resistance. The section VR_P charge compensation gives that design, which the spec holds.
 
 How the errors are counted
 --------------------------
@@ -344,6 +344,24 @@ ss_hot_vr_p_high  ss, high           1.62     125      0.60
 
 The MIM unit is 18% larger at the high capacitor corner and 16% smaller at the low one. The array's and the bank's charges scale with it, while the LSB, a ratio of capacitances, stays. The reference study's bookkeeping took every charge at the typical unit, so its figures at ss_hot sit about 18% low against the ones here.
 
+The kit's mode of ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The buffer, charge and bank probes run ngspice in the kit's compatibility mode, ``ngspice -b -n -D ngbehavior=hsa``, which the kit's own start-up file and the signoff runs use as well. In ngspice's default mode a device of several fingers reads other model parameters than the same fingers drawn one by one. ``tests/cases/charge_probe/fingered_sink.sp`` biases one nfet_01v8 of 28 fingers of 2/0.5 um against 28 single fingers at the same gate and drain. In the default mode the fingered device carries 7.87 uA against 17.10 uA, and in the kit's mode both carry 17.102 uA. ``test_fingered_device_matches_single_fingers`` in ``tests/test_charge_probe.py`` holds the two within 0.5% (design review, row B1).
+
+Most devices of the buffers have several fingers, so in the default mode the probes ran every buffer at another operating point than the kit's. The buffer probe's fits, the bookkeeping and the choice below, and the bank probe of the chosen design were run again in the kit's mode. For ``fvf_mirror`` with the string at four times its resistance, the design that this section chooses, the fits in ``benches/studies/buffer_fits.toml`` (made by the command in its header) moved as follows.
+
+=================================== ======================= =======================
+Figure, tt / ss_hot / ff_cold       Default mode            Kit's mode
+=================================== ======================= =======================
+Buffer current with its bias, uA    170.0 / 165.8 / 171.2   147.1 / 153.0 / 139.3
+R_s of the fit, ohm                 17.06 / 28.32 / 13.63   21.50 / 31.41 / 17.07
+L of the fit, nH                    15.44 / 23.71 / 12.96   19.66 / 28.30 / 17.03
+Least phase margin, 100 to 500 pF   62.6 / 73.4 / 57.1 deg  67.7 / 73.9 / 62.4 deg
+=================================== ======================= =======================
+
+The buffer draws less current in the kit's mode and its output has more R_s and L, so the chosen design takes less current and leaves more error than it did. The spec's ``[buffer]`` holds the fit at ss_hot, 31.4 ohm in series with 28.3 nH. The sections of this study before VR_P charge compensation ran in the default mode and were not run again, so their figures stay as they were. The kit-mode run of the bank probe measured the cell charges of the section The cells against the kit's devices again, to the last digit of that table.
+
 Hand checks
 ~~~~~~~~~~~
 
@@ -377,13 +395,13 @@ For each design the bank covers slots 1 to k with the fewest cells that let ever
 ============= ====== ======= ======= =======
 Slots 1 to k  Units  tt, LSB ss_hot  ff_cold
 ============= ====== ======= ======= =======
-1             7      0.306   0.462   0.218
-2             83     0.267   0.479   0.190
-3             107    0.170   0.279   0.121
-4             127    0.092   0.146   0.066
-5             142    0.066   0.085   0.053
-6             152    0.066   0.084   0.053
-7             159    0.066   0.084   0.053
+1             7      0.352   0.487   0.265
+2             83     0.314   0.522   0.227
+3             107    0.196   0.305   0.145
+4             127    0.105   0.160   0.079
+5             142    0.067   0.088   0.054
+6             152    0.067   0.086   0.054
+7             159    0.067   0.085   0.054
 ============= ====== ======= ======= =======
 
 Slots 6 and 7 move about 12 fC and 6 fC at most and add nothing that matters, because the worst then lies at slot 10 on the taps. The bank of slots 1 to 5 holds 22 sink and 60 source cells, 142 units, and the slot 2 sources alone take 76 of them. The sizing report, section VR_P charge compensation, prints the table with every prefix.
@@ -397,51 +415,53 @@ Buffer, decoupling and string chosen again
 Buffer           C, pF String Slots  Units  Worst, LSB  Fit changed, Current,  Area, mm2 Probe, worst
                                                         LSB          uA                  of corners
 ================ ===== ====== ====== ====== =========== ============ ========= ========= ============
-``fvf_ab``       100   1x     none   159    0.154       0.415        259.6     0.0516
-``fvf_ab``       100   2x     none   159    0.204       0.441        229.7     0.0516
-``fvf_ab``       100   4x     none   159    0.195       0.429        214.7     0.0516
-``fvf_ab``       150   1x     none   159    0.108       0.278        259.6     0.0561
-``fvf_ab``       150   2x     6      152    0.081       0.256        229.2     0.0560    0.088
-``fvf_ab``       150   4x     none   159    0.141       0.292        214.7     0.0561
-``fvf_mirror``   100   1x     5      142    0.080       0.089        310.0     0.0507
-``fvf_mirror``   100   2x     5      142    0.088       0.097        280.2     0.0507    0.087
-``fvf_mirror``   100   4x     5      142    0.092       0.101        265.1     0.0507    0.091
-``fvf_mirror``   150   1x     5      142    0.069       0.075        310.0     0.0552
-``fvf_mirror``   150   2x     5      142    0.076       0.083        280.2     0.0552    0.077
-``fvf_mirror``   150   4x     5      142    0.085       0.094        265.1     0.0552    0.087
+``fvf_ab``       100   1x     none   159    0.1347      0.2766       237.9     0.0516
+``fvf_ab``       100   2x     6      152    0.0933      0.2961       207.5     0.0516
+``fvf_ab``       100   4x     6      152    0.0919      0.2445       194.8     0.0516
+``fvf_ab``       150   1x     5      142    0.0993      0.1533       236.6     0.0552
+``fvf_ab``       150   2x     none   159    0.1102      0.2337       208.1     0.0561
+``fvf_ab``       150   4x     none   159    0.1305      0.2808       195.5     0.0561
+``fvf_mirror``   100   1x     no fit
+``fvf_mirror``   100   2x     5      142    0.0948      0.1030       250.4     0.0507
+``fvf_mirror``   100   4x     5      142    0.0999      0.1082       240.0     0.0507
+``fvf_mirror``   150   1x     no fit
+``fvf_mirror``   150   2x     5      142    0.0778      0.0867       250.4     0.0552
+``fvf_mirror``   150   4x     5      142    0.0880      0.0975       240.0     0.0552    0.0907
 ================ ===== ====== ====== ====== =========== ============ ========= ========= ============
 
-Where no bank of up to seven slots holds the target, the row gives the seven-slot bank. The probe ran the designs that hold the target and keep the current row, at the three corners on each design's eight event files.
+Where no bank of up to seven slots holds the target, the row gives the seven-slot bank. With the plan's string the buffer probe finds VR_P at 0.3 mV instead of 0.55 V in the operating point of ``fvf_mirror`` at ss_hot, so that buffer has no fit there and the bookkeeping skips it. The probe ran the chosen design, at the three corners on its eight event files (section The chosen design).
 
-A design that holds the target only at its fitted R and L is not enough. The fit lies within about 5% of the transistor probe, and about 5 fF of wiring on the follower's drain raises L by about 25%, so each design must also hold 0.10 LSB with R or L 20% lower or 25% higher (the last column). ``fvf_ab`` with 150 pF and the string at twice its resistance holds 0.081 LSB at 229 uA as fitted, and the probe gives 0.088 LSB. With 20% less R it reaches 0.256 LSB, and with the plan's string or the four-times string it misses as fitted. Its figure rests on where its ringing at about 43 MHz falls against the slot ends, so it is not chosen (design review, row C1).
+A design that holds the target only at its fitted R and L is not enough. The fit lies within about 5% of the transistor probe, and about 5 fF of wiring on the follower's drain raises L by about 25%, so each design must also hold 0.10 LSB with R or L 20% lower or 25% higher (the last column). ``fvf_ab`` holds the target as fitted in three designs, and with 100 pF and the four-times string it takes the least current of the study, 194.8 uA. With its fit changed every ``fvf_ab`` design reaches 0.15 LSB or more, and whether it holds as fitted changes from one decoupling or string to the next. Its figure rests on where its ringing falls against the slot ends, so it is not chosen (design review, row C1).
 
-Of the designs that hold with their fit changed, the least current is ``fvf_mirror`` with the string at four times its resistance, and of those the least area is 150 pF, because with 100 pF 25% more R gives 0.101 LSB. The spec's ``[buffer]`` and ``[compensation]`` sections hold this design. Its string of 44 kohm takes 12.5 uA at tt instead of 50 uA, and its taps' time constants grow four times, so the worst now lies at slot 10 on VR_AD and VR_CM.
+Of the designs that hold with their fit changed, the least current is ``fvf_mirror`` with 150 pF and the string at four times its resistance. With 100 pF and the same string, 25% more R gives 0.1082 LSB. The spec's ``[buffer]`` and ``[compensation]`` sections hold this design. Its string of 44 kohm takes 12.5 uA at tt instead of 50 uA, and its taps' time constants grow four times, so the worst now lies at slot 10 on VR_AD and VR_CM.
 
 The chosen design
 ~~~~~~~~~~~~~~~~~
 
-The bookkeeping rows come from ``python -m vibrix.sizing.compensation``, and the probe rows from ``bank_probe.py --events EVENTS --candidates fvf_mirror --decoupling-pf 150 --string-scales 4 --conditions all`` on the design's event files, written by ``python -m vibrix.sizing.compensation --probe-events EVENTS``. The files are the study's five pairs of paths and the worst pair of each corner with the bank, eight in all. The probe runs ``fvf_mirror`` from ``vrp_buffer.sp`` with its ideal bias and servo, 150 pF, the string of 44 kohm with 20 pF on each tap and the 25 pF bridge, the array's charges as current pulses scaled by the condition's VR_P and MIM unit, and every cell of the bank as the kit's devices.
+The bookkeeping rows come from ``python -m vibrix.sizing.compensation --conditions tt,ss_hot,ff_cold,ff_hot,ss_passives_low,ff_passives_high,ff_cold_vr_p_low,ss_hot_vr_p_high``. The probe rows come from ``bank_probe.py --events build/studies/bank_events_kit --candidates fvf_mirror --decoupling-pf 150 --string-scales 4 --conditions all --folder build/studies/bank_kit`` on the design's event files, written by ``python -m vibrix.sizing.compensation --probe-events build/studies/bank_events_kit``. The files are the study's five pairs of paths and the worst pair of each corner with the bank, eight in all. The probe runs ``fvf_mirror`` from ``vrp_buffer.sp`` with its ideal bias and servo, 150 pF, the string of 44 kohm with 20 pF on each tap and the 25 pF bridge, the array's charges as current pulses scaled by the condition's VR_P and MIM unit, and every cell of the bank as the kit's devices.
 
 ================= ============== ============== ============
 Condition         Bookkeeping,   Probe, worst   Slot of the
                   LSB            of 8 files     worst
 ================= ============== ============== ============
-tt                0.0660         0.0660         10
-ss_hot            0.0853         0.0872         10
-ff_cold           0.0529         0.0528         10
-ss_cold           1.079          1.698          3
-ff_hot            0.0585         0.0596         10
-ss_passives_low   0.0577         0.0589         10
-ff_passives_high  0.0781         0.0778         10
-ff_cold_vr_p_low  0.0529         0.0528         10
-ss_hot_vr_p_high  0.0885         0.0921         10
+tt                0.0671         0.0669         10
+ss_hot            0.0880         0.0907         10
+ff_cold           0.0538         0.0536         10
+ss_cold           no fit         not run
+ff_hot            0.0614         0.0666         10, probe 7
+ss_passives_low   0.0594         0.0613         10
+ff_passives_high  0.0794         0.0790         10
+ff_cold_vr_p_low  0.0538         0.0535         10
+ss_hot_vr_p_high  0.0924         0.0967         10
 ================= ============== ============== ============
 
-The design holds 0.10 LSB by bookkeeping and 0.12 LSB in the probe at every corner and at every crossing but ss_cold. There both buffers starve: at ss, 1.62 V and -40 C the follower's drain, which drives a pfet gate, sits only 52 to 84 mV above VR_P in the buffer probe, so the follower leaves saturation. ``fvf_mirror`` with the plan's string has no working operating point there at all (the failure entry of ``buffer_fits.toml``), and with the 44 kohm string its fit is 86 ohm. The probe gives 1.70 LSB. A first run of the probe, with the plan's string and every cell left open, gave 1.14 LSB on the pair ``full_scale_up``, so the buffer misses there with or without the bank, whose recharge adds about 40% to the reset's 0.70 pC. The buffer cell must give its follower headroom at slow and cold, for example by a lower VR_P there, which the plan allows, and the crossing stays listed (design review, row C2).
+The design holds 0.10 LSB by bookkeeping and 0.12 LSB in the probe at every corner and at every crossing but ss_cold. There both buffers starve. In the default mode the follower's drain, which drives a pfet gate, sat only 52 to 84 mV above VR_P at ss, 1.62 V and -40 C, so the follower left saturation, and with the 44 kohm string the fit of ``fvf_mirror`` was 86 ohm and the bank probe gave 1.70 LSB. A first run of the probe, with the plan's string and every cell left open, gave 1.14 LSB on the pair ``full_scale_up``, so the buffer misses there with or without the bank, whose recharge adds about 40% to the reset's 0.70 pC. In the kit's mode ``fvf_mirror`` with the 44 kohm string keeps 156.5 ohm at 1 MHz and 155.7 ohm at 100 MHz, so no series L fits (the failure entries of ``buffer_fits.toml``). Neither the bookkeeping nor the bank probe runs there, and the probe's eight runs at ss_cold stop for want of a fit. The buffer cell must give its follower headroom at slow and cold, for example by a lower VR_P there, which the plan allows, and the crossing stays listed (design review, row C2).
 
-Over the eight crossing and corner conditions other than ss_cold, the probe and the bookkeeping read 640 slot ends of the chosen design. All 108 slot ends where the probe reads 0.05 LSB or more agree within 20%. Of the rest, 313 differ by more than 20%, all but 34 of them in slots 1 to 5, and by 0.024 LSB at most. There the remainder is a few fC, while the array's pulse and the cells' charge, up to 190 fC each, reach VR_P with different shapes, the array's as a 0.2 ns current pulse and the cells' through their switches. The buffer rings on the difference, which the bookkeeping nets at one instant. The net charges agree: on the pair ``-------+++`` then ``----------`` at ss_hot with 100 pF, the probe's cells leave 1.59, -4.63, -3.83, 1.72 and -0.56 fC in slots 1 to 5 against 1.55, -2.94, -3.65, 1.70 and -0.57 fC by bookkeeping.
+At tt the probe's start from ngspice's own operating point aborted with a timestep too small at the buffer's pfet bias node, so every tt run started from VR_P set at its level. The other conditions started from ngspice's own operating point.
 
-The bank probe also records, at the three conditions with VDD at 1.98 V, the largest voltage between any two terminals of every bank device over the whole run (``bank_probe.py ... --conditions ff_cold,ff_passives_high,ff_cold_vr_p_low --voltage-check``). By design no switch of a cell drives a node outside VSS to VR_P. Every one of the 24 runs still reads 1.9808 to 1.9820 V, above the 1.98 V that the plan allows, always between the gate and drain of S2 of a source cell that the path leaves unused. At the reset VR_P falls at about 43 mV/ns, the upper unit couples that fall into its bottom node, and S2, whose gate sits at VDD, holds that node 1 to 2 mV below VSS for about 0.2 ns. A wider S2 only shrinks the dip, so the miss stays listed (design review, row C5).
+Over the eight crossing and corner conditions other than ss_cold, the probe and the bookkeeping read 640 slot ends of the chosen design. Of the 126 slot ends where the probe reads 0.05 LSB or more, 121 agree within 20%. The other five lie in slot 1 at ss_hot_vr_p_high, where the probe reads 0.055 to 0.065 LSB against 0.030 to 0.033 LSB by bookkeeping. Of the rest, 351 differ by more than 20%, all but 65 of them in slots 1 to 5, and by 0.025 LSB at most. There the remainder is a few fC, while the array's pulse and the cells' charge, up to 190 fC each, reach VR_P with different shapes, the array's as a 0.2 ns current pulse and the cells' through their switches. The buffer rings on the difference, which the bookkeeping nets at one instant. In the default mode the net charges agreed: on the pair ``-------+++`` then ``----------`` at ss_hot with 100 pF, the probe's cells leave 1.59, -4.63, -3.83, 1.72 and -0.56 fC in slots 1 to 5 against 1.55, -2.94, -3.65, 1.70 and -0.57 fC by bookkeeping.
+
+In the default mode the bank probe also recorded, at the three conditions with VDD at 1.98 V, the largest voltage between any two terminals of every bank device over the whole run (``bank_probe.py ... --conditions ff_cold,ff_passives_high,ff_cold_vr_p_low --voltage-check``). By design no switch of a cell drives a node outside VSS to VR_P. Every one of the 24 runs read 1.9808 to 1.9820 V, above the 1.98 V that the plan allows, always between the gate and drain of S2 of a source cell that the path leaves unused. At the reset VR_P falls at about 43 mV/ns, the upper unit couples that fall into its bottom node, and S2, whose gate sits at VDD, holds that node 1 to 2 mV below VSS for about 0.2 ns. A wider S2 only shrinks the dip, so the miss stays listed (design review, row C5).
 
 Current and area with the bank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -451,7 +471,7 @@ The sizing report, section VR_P charge compensation, books the current at each c
 ==================================== ======== ======== ========
 Load, uA                             tt       ss_hot   ff_cold
 ==================================== ======== ======== ========
-VR_P buffer with its bias            170.0    165.8    171.2
+VR_P buffer with its bias            147.1    153.0    139.3
 String of 44 kohm                    12.5     10.4     15.0
 Charge drawn by the array            17.8     21.0     14.9
 Bootstrapped switches                15.2     13.6     17.0
@@ -459,10 +479,10 @@ Drivers                              27.0     23.3     31.0
 Bank sink charge                     3.2      3.8      2.7
 Bank source recharge                 9.3      11.0     7.8
 Bank switches and their inverters    4.7      4.0      5.6
-Sum                                  259.6    252.8    265.1
+Sum                                  236.7    240.0    233.2
 ==================================== ======== ======== ========
 
-The bank costs 16 to 19 uA, three to four times the plan's estimate, because a source cell gives C VR_P / 2 for two units and draws C VR_P again at the next sampling phase. With the plan's string the same design books 310.0 uA at ff_cold and misses the 300 uA row, which is why the string grows (design review, finding 23).
+The bank costs 16 to 19 uA, three to four times the plan's estimate, because a source cell gives C VR_P / 2 for two units and draws C VR_P again at the next sampling phase. In the default mode the same design with the plan's string booked 310.0 uA at ff_cold and missed the 300 uA row, which is why the string grew (design review, finding 23). In the kit's mode that design has no fit at ss_hot, and the four-times string still takes the least current of the designs that hold.
 
 The bank's 142 units with their ring and switches take 0.0064 mm2, against the plan's 0.002 mm2. The review's estimate of 31 units counted a source cell's charge per unit as a sink's, while a source gives a quarter of it per unit of MIM (design review, finding 24). With 150 pF the front end comes to 0.0552 mm2 against the 0.05 mm2 area row, a stretch row. 100 pF would give 0.0507 mm2 and lose the margin to a 25% higher R.
 

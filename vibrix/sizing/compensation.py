@@ -626,6 +626,28 @@ def places_of(candidate, names=tuple(CONDITIONS), string_scale=1, **paths):
     return [condition(name, candidate, string_scale, **paths) for name in names]
 
 
+def fitted_places(candidate, names, string_scale=1, **paths):
+    """Return the conditions that the buffer probe has a fit of, and the error of each that it has none of
+
+    Any other error, and a missing fit at the table's condition, is raised.
+    """
+    places, unfitted = [], {}
+    for name in names:
+        try:
+            places.append(condition(name, candidate, string_scale, **paths))
+        except CompensationError as error:
+            if name == TABLE_CONDITION or " has no entry for " not in str(error):
+                raise
+            unfitted[name] = str(error)
+    return places, unfitted
+
+
+def print_unfitted(unfitted, out=None):
+    """Print each condition left out for want of a fit"""
+    for name, error in unfitted.items():
+        print(f"{name:<20} not fitted: {error}", file=out or sys.stdout)
+
+
 def pair_errors(spec, bank, place, paths, charge_tree, selection_table, decoupling_pf=None):
     """Return the error of the three references at every slot end of the second conversion of one pair of
     paths at one condition, LSB, with the bank switched by a table made on the same charge tree"""
@@ -861,7 +883,12 @@ def main(argv=None):
         for candidate in CANDIDATES:
             for picofarads in DECOUPLING_PF:
                 for scale in STRING_SCALES:
-                    found = design(spec, candidate, picofarads, scale)
+                    # Print a design that the probe could not fit at a corner as no design
+                    try:
+                        found = design(spec, candidate, picofarads, scale)
+                    except CompensationError as error:
+                        print(f"{candidate:<12} {picofarads:>4g} {scale:>5}     -  not fitted: {error}", flush=True)
+                        continue
                     designs.append(found)
                     print(f"{candidate:<12} {picofarads:>4g} {scale:>5} {found['slots'] or '-':>5} "
                           f"{found['bank'].drawn_units:>5} {found['magnitude']:>9.4f} {found['worst']:<20} "
@@ -876,10 +903,11 @@ def main(argv=None):
     if TABLE_CONDITION not in names:
         parser.error(f"the conditions must include {TABLE_CONDITION}, where the table is made")
     try:
-        places = places_of(arguments.candidate, names, arguments.string_scale)
+        places, unfitted = fitted_places(arguments.candidate, names, arguments.string_scale)
     except CompensationError as error:
         print(f"compensation: {error}", file=sys.stderr)
         return 1
+    names = [name for name in names if name not in unfitted]
     charge_trees = trees(spec, places)
     decoupling = f"{arguments.decoupling_pf:g} pF" if arguments.decoupling_pf else "the spec's decoupling"
     print(f"compensation: {arguments.candidate}, {decoupling}, string at {arguments.string_scale} times",
@@ -893,6 +921,7 @@ def main(argv=None):
             print(f"{row['slots']:>5} {row['bank'].drawn_units:>6} "
                   + "".join(f"{row['results'][name]['total']['magnitude']:>18.4f}" for name in names))
         print(f"fewest slots that hold {TARGET_LSB} LSB: {chosen if chosen else 'none'}")
+        print_unfitted(unfitted)
         return 0
 
     # Print the spec's table and its remainders
@@ -908,6 +937,7 @@ def main(argv=None):
         total = results[name]["total"]
         print(f"{name:<20} {total['magnitude']:>11.4f} {total['slot']:>5}  {total['first']:<11} "
               f"{total['second']:<11} {results[name]['vr_p']:.4f}")
+    print_unfitted(unfitted)
     return 0
 
 

@@ -99,7 +99,7 @@ The `[string]` section describes the primitive's test cell `res_string_ref`, the
 
 `make` runs `vibrix.sizing.report` before it draws. It models every capacitor with its bottom-plate voltage, conserves charge on the floating top plates, and steps through the switching sequence. The build stops if the mean plus three sigma of the largest |DNL| or |INL| of the array's Monte Carlo misses its limit. The committed report `doc/sizing_report.rst` gives every figure with the command that made it.
 
-`vibrix.sizing.reference_charge` keeps the charge that VR_P, VR_CM, VR_AD and VSS deliver in every phase of every slot of every code path. It feeds the VR_P charge through a first-order buffer, whose output resistance and decoupling are the spec's `[buffer]` fields (28.3 ohm and 150 pF by default), and multiplies the VR_P error at every slot end by the VR_P coupling there. The sizing report judges the claim that charge averaging halves the ripple by that product, BCA-SS against conventional steps of equal size.
+`vibrix.sizing.reference_charge` keeps the charge that VR_P, VR_CM, VR_AD and VSS deliver in every phase of every slot of every code path. It feeds the VR_P charge through a first-order buffer, whose output resistance and decoupling are the spec's `[buffer]` fields (31.4 ohm and 150 pF by default), and multiplies the VR_P error at every slot end by the VR_P coupling there. The sizing report judges the claim that charge averaging halves the ripple by that product, BCA-SS against conventional steps of equal size.
 
 ## Reference architecture
 
