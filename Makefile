@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 SPEC ?=
 SPEC_FLAG := $(if $(SPEC),--spec $(SPEC),)
 CELLS := cdac_array mim_array_small guard_ring_sub guard_ring_nwell res_string_ref \
-	mos_pair_nfet mos_pair_pfet mos_mirror_nfet mos_mirror_pfet abutment_mosaic
+	mos_pair_nfet mos_pair_pfet mos_mirror_nfet mos_mirror_pfet reference_buffer abutment_mosaic
 GDS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all install sizing gds netlists check test check-rules signoff clean

@@ -348,3 +348,18 @@ These rows come from the reference buffer cell, whose benches compare it with th
      - moderate
      - The probes run in the kit's mode, ``ngbehavior=hsa``, as the kit's start-up file and signoff do. The buffer fits, the spec's ``[buffer]``, the sizing report and the section VR_P charge compensation of the reference architecture study were made again. The choice stays ``fvf_mirror`` with 150 pF and the string at four times its resistance, now at 240.0 uA at ss_hot instead of 265.1 uA at ff_cold. Its worst error by bookkeeping rises from 0.0853 to 0.0880 LSB at ss_hot, and from 0.094 to 0.0975 LSB with the fit changed. In the bank probe it rises from 0.0921 to 0.0967 LSB at ``ss_hot_vr_p_high``.
      - ``test_fingered_device_matches_single_fingers`` with the case ``fingered_sink.sp``; ``buffer_probe.py --fits`` (the command in the header of ``benches/studies/buffer_fits.toml``), ``python -m vibrix.sizing.compensation --choose`` and the bank probe on ``build/studies/bank_events_kit``, all in the kit's mode.
+   * - B2
+     - LVS drops a mirror's dummy fingers, whose terminals all sit on the rail, and no rule of the library read them, so a row with a deleted dummy finger passed every check.
+     - moderate
+     - The own rules read every MOS row and fail one whose outermost finger at either end is not a dummy with its gate and outer diffusion on the net of the row's guard ring, and one they cannot read. The planted fault ``dummy_finger_deleted`` deletes one dummy of the reference buffer's follower row.
+     - The rule cases of ``tests/test_rules.py`` (a dummy deleted at each end, a floating gate, a row outside a marked group); the fault in the full sign-off run, which ``make check-rules`` catches with ``dummy fingers FAIL``.
+   * - B3
+     - The buffer probe carried no wiring, and the drawn buffer's bare impedance at 100 MHz came out 1.40 times the probe's at tt, with 25.6% overshoot into 100 pF. The follower's drain held 17.4 fF of wiring, and every femtofarad there adds about 0.6 ohm at 100 MHz. At ss_hot the extracted cell's impedance at 1 and 100 MHz fits 29.6 ohm in series with 51 nH, against the 31.4 ohm and 28.3 nH in the spec's ``[buffer]``, beyond the 25% on L that row C1 allows.
+     - serious
+     - The placement keeps the blocks of the loop net on one side with a short trunk, which cut the drain's wiring to 13.8 fF and brought the overshoot to 15.5 to 23.6%. The impedance stays 1.21 to 1.31 times the probe's, out of reach after three recorded attempts (``doc/attempts``), so the row ``reference_impedance`` is printed as a stretch row. The settling bench on the extracted block must carry the buffer as drawn.
+     - The reference bench at three corners in the full sign-off run; ``benches/studies/buffer_variants.py``; later the settling bench (``frontend:spec:settling``).
+   * - B4
+     - The phase margin comes from the schematic with the loop broken at the follower's drain, because the extracted netlist has no port there. It gives 70.4 deg or more, while the extracted cell's 22.1% overshoot into 100 pF at tt belongs to about 46 deg in a second-order loop.
+     - moderate
+     - The overshoot row on the extracted cell holds the loop's stability, and the phase margin is printed beside it as a stretch row.
+     - The rows ``reference_overshoot`` and ``reference_phase_margin`` in the full sign-off run.

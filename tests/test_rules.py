@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from vibrix import placement, rules
+from vibrix import kit, placement, rules
+from vibrix import spec as specs
 
 from vibrix.layout import cells
 
@@ -21,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 DUMMY = rules.DUMMY_RULE
 GUARD = rules.GUARD_RULE
+FINGERS = rules.FINGER_RULE
 
 # Case, rule, whether it holds, and phrases its line must hold
 EXPECTED = [
@@ -135,14 +137,120 @@ EXPECTED = [
         False,
         ["1 problem in 2 marked groups", "(30.000, 0.000)-(40.000, 6.000) um has no guard ring"],
     ),
+    ("clean_array", FINGERS, True, ["no MOS row"]),
+    ("clean_nwell", FINGERS, True, ["no MOS row"]),
+    (
+        "pair_clean",
+        FINGERS,
+        True,
+        ["1 matched row, with dummies at both ends: nfet row at (3.000, 1.000) um", "6 fingers of 2 devices",
+         "1 dummy at each end on VSS"],
+    ),
+    ("pair_clean", GUARD, True, ["sub ring", "on VSS"]),
+    (
+        "mirror_clean",
+        FINGERS,
+        True,
+        ["1 matched row", "pfet row at (4.000, 1.000) um, 8 fingers of 2 devices, 1 dummy at each end on VDD"],
+    ),
+    ("mirror_clean", GUARD, True, ["nwell ring", "on VDD"]),
+    (
+        "pair_left_dummy_deleted",
+        FINGERS,
+        False,
+        ["row at (2.500, 1.000) um has no dummy at its left end",
+         "outermost finger at (0.500, 1.000) um has its gate on GA, not on VSS"],
+    ),
+    (
+        "pair_right_dummy_deleted",
+        FINGERS,
+        False,
+        ["row at (2.500, 1.000) um has no dummy at its right end", "(4.500, 1.000) um has its gate on GA"],
+    ),
+    (
+        "mirror_left_dummy_deleted",
+        FINGERS,
+        False,
+        ["row at (3.500, 1.000) um has no dummy at its left end", "gate on IN, not on VDD"],
+    ),
+    (
+        "mirror_right_dummy_deleted",
+        FINGERS,
+        False,
+        ["row at (3.500, 1.000) um has no dummy at its right end", "(6.500, 1.000) um has its gate on IN"],
+    ),
+    (
+        "pair_right_dummy_gate_removed",
+        FINGERS,
+        False,
+        ["row at (3.000, 1.000) um has no dummy at its right end", "(4.500, 1.000) um has its gate on GA"],
+    ),
+    (
+        "dummy_gate_on_signal",
+        FINGERS,
+        False,
+        ["has no dummy at its left end", "(0.500, 1.000) um has its gate on GA, not on VSS"],
+    ),
+    (
+        "dummy_outer_off_rail",
+        FINGERS,
+        False,
+        ["row at (3.000, 1.000) um: the dummy at its right end has its outer diffusion on DA, not on VSS"],
+    ),
+    (
+        "dummy_outer_without_contact",
+        FINGERS,
+        False,
+        ["the dummy at its left end has no contact on its outer diffusion"],
+    ),
+    (
+        "dummy_gate_floating",
+        FINGERS,
+        False,
+        ["cannot be read, its finger at (5.500, 1.000) um has a floating gate"],
+    ),
+    ("two_dummies_left", FINGERS, True, ["2 dummies at its left end and 1 at its right end on VSS"]),
+    ("two_dummies_right", FINGERS, True, ["1 dummy at its left end and 2 at its right end on VSS"]),
+    ("single_device_row", FINGERS, True, ["1 unmatched row, with dummies at both ends", "6 fingers of 1 device,"]),
+    (
+        "single_device_row_bare",
+        FINGERS,
+        False,
+        ["2 problems in 1 MOS row", "no dummy at its left end", "no dummy at its right end", "gate on G,"],
+    ),
+    ("row_unmarked", FINGERS, False, ["row at (3.000, 1.000) um lies in no marked group"]),
+    ("row_without_ring", FINGERS, False, ["cannot be read, no closed sub ring encloses it"]),
+    ("row_without_implant", FINGERS, False, ["cannot be read, its implant and well match no nfet or pfet"]),
+    (
+        "pair_rotated_right_dummy_deleted",
+        FINGERS,
+        False,
+        ["row at (-1.000, 2.500) um has no dummy at its top end", "(-1.000, 4.500) um has its gate on GA"],
+    ),
+    (
+        "two_rows_bad_first",
+        FINGERS,
+        False,
+        ["1 problem in 2 MOS rows: row at (2.500, 1.000) um has no dummy at its left end"],
+    ),
+    (
+        "two_rows_bad_last",
+        FINGERS,
+        False,
+        ["1 problem in 2 MOS rows: row at (22.500, 1.000) um has no dummy at its left end"],
+    ),
     ("missing_gds", DUMMY, False, ["cannot judge, no GDS file at"]),
     ("missing_gds", GUARD, False, ["cannot judge, no GDS file at"]),
+    ("missing_gds", FINGERS, False, ["cannot judge, no GDS file at"]),
     ("garbled_gds", DUMMY, False, ["cannot judge", "is unreadable"]),
     ("garbled_gds", GUARD, False, ["cannot judge", "is unreadable"]),
+    ("garbled_gds", FINGERS, False, ["cannot judge", "is unreadable"]),
     ("truncated_gds", DUMMY, False, ["cannot judge", "is unreadable"]),
     ("truncated_gds", GUARD, False, ["cannot judge", "is unreadable"]),
+    ("truncated_gds", FINGERS, False, ["cannot judge", "is unreadable"]),
     ("empty_gds", DUMMY, False, ["cannot judge", "has no top cell"]),
     ("empty_gds", GUARD, False, ["cannot judge", "has no top cell"]),
+    ("empty_gds", FINGERS, False, ["cannot judge", "has no top cell"]),
 ]
 
 
@@ -186,6 +294,22 @@ def test_lone_inner_unit_fills_its_slot(tmp_path):
     line = verdict_of("lone_inner_unit", DUMMY, tmp_path).line()
     assert "row 1 column 3" not in line, line
     assert "on no lattice" not in line, line
+
+
+@pytest.mark.parametrize(
+    "case, end, other",
+    [
+        ("pair_left_dummy_deleted", "left", "right"),
+        ("pair_right_dummy_deleted", "right", "left"),
+        ("mirror_left_dummy_deleted", "left", "right"),
+        ("mirror_right_dummy_deleted", "right", "left"),
+        ("dummy_outer_off_rail", "right", "left"),
+    ],
+)
+def test_a_row_fault_names_only_its_own_end(case, end, other, tmp_path):
+    line = verdict_of(case, FINGERS, tmp_path).line()
+    assert f"its {end} end" in line, line
+    assert f"its {other} end" not in line, line
 
 
 def test_every_top_cell_is_judged(tmp_path):
@@ -335,6 +459,51 @@ def test_built_array_fails_without_its_corner_dummy(tmp_path):
     assert f"{hole} ({x:.3f}, {y:.3f}) um" in found.text, found.line()
 
 
+# Built rows
+
+MOS_CELLS = list(specs.MOS_TEST_CELLS)
+
+
+def build_mos_cell(name, path):
+    drawing, _ = cells.mos_test_cell(specs.default, name)
+    cells.write(drawing, path)
+    return drawing
+
+
+@pytest.mark.parametrize("name", MOS_CELLS)
+def test_built_row_has_its_dummies(name, tmp_path):
+    build_mos_cell(name, tmp_path / f"{name}.gds")
+    verdict = verdict_of_file(tmp_path / f"{name}.gds", FINGERS)
+    assert verdict.passed, verdict.line()
+    assert "1 matched row, with dummies at both ends" in verdict.text, verdict.line()
+    assert "of 2 devices" in verdict.text, verdict.line()
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+@pytest.mark.parametrize("name", MOS_CELLS)
+def test_built_row_fails_without_an_end_dummy(name, end, tmp_path):
+    drawing = build_mos_cell(name, tmp_path / f"{name}.gds")
+
+    # Delete every poly shape in the span of the outermost gate at that end
+    # The gate runs from its head below the diffusion to its end cap above, so a finger is the
+    # poly shape that reaches above y = 0; a short gate's wider head is a second shape in its span.
+    poly = kit.LAYERS["poly"]
+    shapes = [p for p in drawing.cell.polygons if (p.layer, p.datatype) == poly]
+    fingers = [p.bounding_box() for p in shapes if p.bounding_box()[1][1] > 0]
+    (x0, _), (x1, _) = min(fingers, key=lambda b: b[0][0]) if end == "left" else max(fingers, key=lambda b: b[0][0])
+    doomed = [p for p in shapes if p.bounding_box()[0][0] < x1 and p.bounding_box()[1][0] > x0]
+    drawing.cell.remove(*doomed)
+    mutant = tmp_path / "mutant" / f"{name}.gds"
+    cells.write(drawing, mutant)
+    print(f"{name}: deleted {len(doomed)} poly shapes of the {end} dummy between x = {x0:.3f} and {x1:.3f} um")
+
+    verdict = verdict_of_file(mutant, FINGERS)
+    other = "right" if end == "left" else "left"
+    assert not verdict.passed, verdict.line()
+    assert f"has no dummy at its {end} end" in verdict.text, verdict.line()
+    assert f"its {other} end" not in verdict.text, verdict.line()
+
+
 # Command line
 
 
@@ -344,9 +513,10 @@ def test_clean_cells_pass(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     print("\n".join(lines))
     assert code == 0
-    assert len(lines) == 5
+    assert len(lines) == 7
     assert lines[0].startswith("clean_array: dummy ring: ")
     assert lines[1].startswith("clean_array: guard ring: ")
+    assert lines[2] == "clean_array: dummy fingers: no MOS row"
     assert lines[-1] == "rules: 2 cells, all rules hold"
 
 

@@ -122,6 +122,89 @@ def mirror_schematic(spec, name):
     return "\n".join(lines) + "\n"
 
 
+def res_high_po(width):
+    """Return the kit's res_high_po model of a width"""
+    return "sky130_fd_pr__res_high_po_" + f"{width:.2f}".replace(".", "p")
+
+
+def table_schematic(table, name, loop=False):
+    """Write a cell from its device table, one kit instance per drawn finger and unit
+
+    A dummy beside a contact off the rail is a device from that net to the rail,
+    so each end of a row whose outer fingers end in such a contact gets one; the
+    outer diffusion of a row is its source, or with drain ends the first
+    device's drain. Dummies with every terminal on the rail are left out, as LVS
+    drops them. Each resistor is its units in series with an end dummy on each
+    side. With loop set, the table's loop net is split into loop_out, which the
+    drains drive, and loop_in, which the gates see, joined by the injection
+    sources of the study's deck.
+    """
+    specs.check_table(table)
+    loop_net = table.get("loop") if loop else None
+
+    def gate_net(net):
+        return "loop_in" if net == loop_net else net
+
+    def diffusion_net(net):
+        return "loop_out" if net == loop_net else net
+
+    parameters = " loop_v=0 loop_i=0" if loop_net else ""
+    lines = [f"* {name}: written by vibrix.netlists (make netlists) from a device table of vibrix.spec"]
+    if loop_net:
+        lines.append(f"* net {loop_net} split into loop_out and loop_in as in benches/studies/vrp_buffer.sp")
+    lines.append(f".subckt {name} {' '.join(table['ports'])}{parameters}")
+
+    # Write every finger of every row, then the dummies that touch a net
+    for row_name, row in table["rows"].items():
+        device = row["device"]
+        rail = kit.MOS[device]["rail"]
+        size = f"w={row['finger_w_um']:g} l={row['finger_l_um']:g}"
+        lines.append(f"* row {row_name}")
+        for key, entry in row["devices"].items():
+            drain = diffusion_net(entry["drain"])
+            for k in range(entry["fingers"]):
+                lines.append(f"X{key}_{k} {drain} {gate_net(entry['gate'])} {diffusion_net(row['source'])} "
+                             f"{rail} {device} {size}")
+        first = next(iter(row["devices"].values()))
+        outer = row["source"] if row["ends"] == "source" else first["drain"]
+        if outer != rail:
+            for k in range(2):
+                lines.append(f"X{row_name}_dummy_{k} {diffusion_net(outer)} {rail} {rail} {rail} {device} {size}")
+
+    # Write the capacitors, drain and source on one net
+    for key, capacitor in table["capacitors"].items():
+        device = capacitor["device"]
+        rail = kit.MOS[device]["rail"]
+        size = f"w={capacitor['finger_w_um']:g} l={capacitor['finger_l_um']:g}"
+        plate = diffusion_net(capacitor["diffusion"])
+        lines.append(f"* capacitor {key}")
+        for k in range(capacitor["fingers"]):
+            lines.append(f"X{key}_{k} {plate} {gate_net(capacitor['gate'])} {plate} {rail} {device} {size}")
+        if capacitor["dummies"] and capacitor["diffusion"] != rail:
+            for k in range(2):
+                lines.append(f"X{key}_dummy_{k} {plate} {rail} {rail} {rail} {device} {size}")
+
+    # Write each resistor's units from its first net to its last
+    for key, resistor in table["resistors"].items():
+        model = res_high_po(resistor["width_um"])
+        units = resistor["units"]
+        first, last = (diffusion_net(net) for net in resistor["nets"])
+        nodes = [first] + [f"{key}_{k}" for k in range(1, units)] + [last]
+        lines.append(f"* resistor {key}")
+        for k in range(units):
+            lines.append(f"X{key}_{k} {nodes[k]} {nodes[k + 1]} VSS {model} l={resistor['length_um']:g}")
+        for k in range(2):
+            lines.append(f"X{key}_dummy_{k} VSS VSS VSS {model} l={resistor['length_um']:g}")
+
+    # Break the loop with the study's injection sources
+    if loop_net:
+        lines.append("* loop break at the gates of the loop net")
+        lines.append("Vloop loop_out loop_in dc 0 ac {loop_v}")
+        lines.append("Iloop VSS loop_in dc 0 ac {loop_i}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
 def subcircuit_ports(text, name):
     """Return the port list of one subcircuit of a schematic text"""
     for line in text.splitlines():
@@ -164,9 +247,15 @@ def schematics(spec):
         "mos_mirror_pfet": mirror_schematic(spec.with_changes(specs.MOS_TEST_CELLS["mos_mirror_pfet"]),
                                             "mos_mirror_pfet"),
         "res_string_ref": string_schematic(spec, "res_string_ref"),
+        "reference_buffer": table_schematic(specs.REFERENCE_BUFFER, "reference_buffer"),
     }
     texts["abutment_mosaic"] = mosaic_schematic(texts)
     return texts
+
+
+def views(spec):
+    """Return the bench views that are never signed off, by name"""
+    return {"reference_buffer_loop": table_schematic(specs.REFERENCE_BUFFER, "reference_buffer_loop", loop=True)}
 
 
 def main(argv=None):
@@ -181,7 +270,9 @@ def main(argv=None):
         return 2
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, text in schematics(spec).items():
+    written = dict(schematics(spec))
+    written.update(views(spec))
+    for name, text in written.items():
         (out / f"{name}.spice").write_text(text)
         instances = sum(1 for line in text.splitlines() if line.startswith("X"))
         print(f"netlists: {name}: {instances} instances")

@@ -8,12 +8,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-from vibrix.kit import LABELS, LAYERS, RING_KINDS
+from vibrix.kit import LABELS, LAYERS, MOS, RING_KINDS
 from vibrix.spec import GRID_UM
 
 DUMMY_RULE = "dummy ring"
 GUARD_RULE = "guard ring"
-RULES = (DUMMY_RULE, GUARD_RULE)
+FINGER_RULE = "dummy fingers"
+RULES = (DUMMY_RULE, GUARD_RULE, FINGER_RULE)
 
 GROUND = "VSS"
 GUARD_PREFIX = "guard="
@@ -173,6 +174,16 @@ class Nets:
             name: l2n.make_layer(cell.index(LAYERS[name]), name) for name in sorted(names)
         }
 
+        # Take poly without the resistor bodies
+        # A res_high_po body is poly under the polyres marker; as a wire it would join the two
+        # heads of every resistor. Diffusion stays out for the same reason, as it runs under
+        # every gate of a row.
+        drawn_poly = l2n.make_layer(cell.index(LAYERS["poly"]), "poly_drawn")
+        bodies = l2n.make_layer(cell.index(LAYERS["polyres"]), "polyres")
+        poly = drawn_poly - bodies
+        l2n.register(poly, "poly")
+        self.layers["poly"] = poly
+
         # Split via3 by what lies under it
         # A via3 over capm contacts the top plate only, because the capm sits between it and the
         # met3 bottom plate; a via3 beside capm joins met3 to met4.
@@ -194,6 +205,8 @@ class Nets:
             l2n.connect(cuts)
             l2n.connect(self.layers[lower], cuts)
             l2n.connect(cuts, self.layers["met4"])
+        l2n.connect(poly)
+        l2n.connect(poly, self.layers["licon"])
 
         l2n.extract_netlist()
 
@@ -211,6 +224,21 @@ class Nets:
     def probe(self, conductor, point):
         net = self.l2n.probe_net(self.layers[conductor], point)
         return None if net is None else net.cluster_id
+
+    def floating(self, conductor, point):
+        """Whether the net under a point is absent or reaches no licon"""
+        net = self.l2n.probe_net(self.layers[conductor], point)
+        if net is None:
+            return True
+        return self.l2n.shapes_of_net(net, self.layers["licon"], True).is_empty()
+
+    def identity(self, net):
+        """Labels of a net, or its number where it has none
+
+        Two pieces of one name are one net to LVS, so the labels stand for the net.
+        """
+        texts = self.labels.get(net)
+        return tuple(sorted(texts)) if texts else net
 
     def named(self, name):
         return {net for net, texts in self.labels.items() if name in texts}
@@ -683,9 +711,265 @@ def check_guard_ring(cell):
     return Verdict(cell.name, GUARD_RULE, True, text + "; ".join(rings))
 
 
+# Dummy finger rule
+
+
+@dataclass
+class Gate:
+    """One finger of a row, by its span along the row"""
+
+    low: int
+    high: int
+    point: db.Point
+    net: int
+
+
+@dataclass
+class Row:
+    """A diffusion strip crossed by gates, read along its length"""
+
+    strip: db.Polygon
+    device: str
+    ends: tuple
+    gates: list
+    contacts: list
+
+    def outer(self, side):
+        """Contacts beyond the outermost gate at one end, as (position, point)"""
+        if side == 0:
+            return [c for c in self.contacts if c[0] < self.gates[0].low]
+        return [c for c in self.contacts if c[0] > self.gates[-1].high]
+
+    def beside(self, index):
+        """Contacts on both sides of one gate, up to its neighbours"""
+        gate = self.gates[index]
+        low = self.gates[index - 1].high if index > 0 else None
+        high = self.gates[index + 1].low if index + 1 < len(self.gates) else None
+        before = [c for c in self.contacts if c[0] < gate.low and (low is None or c[0] > low)]
+        after = [c for c in self.contacts if c[0] > gate.high and (high is None or c[0] < high)]
+        return before + after
+
+    def centre(self):
+        centre = self.strip.bbox().center()
+        return centre.x, centre.y
+
+
+def net_name(nets, net):
+    """Labels of a net, for a sentence that names the rail"""
+    texts = nets.labels.get(net)
+    return ",".join(sorted(texts)) if texts else "the ring's unlabelled net"
+
+
+def short_name(device):
+    """nfet or pfet from a kit device name"""
+    return device.split("__")[-1].split("_")[0]
+
+
+def device_of_strip(cell, strip):
+    """The kit MOS device whose implant and well hold a strip, or None"""
+    region = db.Region(strip)
+    wells = [rule["well"] for rule in MOS.values() if rule["well"]]
+    found = []
+    for device, rule in MOS.items():
+        if not (region - cell.region(rule["implant"])).is_empty():
+            continue
+        if rule["well"] is None:
+            if any(not (region & cell.region(well)).is_empty() for well in wells):
+                continue
+        elif not (region - cell.region(rule["well"])).is_empty():
+            continue
+        found.append(device)
+    return found[0] if len(found) == 1 else None
+
+
+def read_row(strip, gates, contacts, nets, device):
+    """Gates and diffusion contacts of one strip, in order along the row
+
+    The row runs along the axis over which its gates spread; a lone gate that
+    spans the strip's height lies in a row along x.
+    """
+    box = strip.bbox()
+    boxes = [polygon.bbox() for polygon in gates]
+    if len(boxes) > 1:
+        spread_x = max(b.center().x for b in boxes) - min(b.center().x for b in boxes)
+        spread_y = max(b.center().y for b in boxes) - min(b.center().y for b in boxes)
+        along_x = spread_x >= spread_y
+    else:
+        along_x = boxes[0].bottom <= box.bottom and boxes[0].top >= box.top
+    ends = ("left", "right") if along_x else ("bottom", "top")
+
+    # Order the gates and contacts along the row
+    found = []
+    for polygon, gate in zip(gates, boxes):
+        point = inner_point(polygon)
+        low, high = (gate.left, gate.right) if along_x else (gate.bottom, gate.top)
+        found.append(Gate(low, high, point, nets.probe("poly", point)))
+    found.sort(key=lambda g: g.low)
+    places = []
+    for polygon in contacts:
+        centre = polygon.bbox().center()
+        places.append((centre.x if along_x else centre.y, centre))
+    places.sort(key=lambda c: (c[0], c[1].x, c[1].y))
+    return Row(strip, device, ends, found, places)
+
+
+def judge_row(cell, row, nets, rail):
+    """Failures of one row, its device count and the dummies at each end"""
+    where = f"row at {cell.at(*row.centre())}"
+    rail_name = net_name(nets, rail)
+
+    # Refuse a row with a floating gate
+    # A gate that reaches no contact has no net to judge, so the row cannot be read.
+    for gate in row.gates:
+        if gate.net is None or nets.floating("poly", gate.point):
+            spot = cell.at(gate.point.x, gate.point.y)
+            return [f"{where} cannot be read, its finger at {spot} has a floating gate"], 0, None
+
+    # Tell devices apart by gate net and the nets on both sides
+    # Fingers of one device share their gate and their pair of side nets; a dummy has its gate
+    # on the rail and belongs to no device.
+    devices = set()
+    for index, gate in enumerate(row.gates):
+        if gate.net == rail:
+            continue
+        sides = [nets.probe("licon", point) for _, point in row.beside(index)]
+        sides = frozenset(nets.identity(net) for net in sides)
+        devices.add((nets.identity(gate.net), sides))
+
+    # Check each end for a dummy with its outer diffusion on the rail
+    failures = []
+    dummies = []
+    for side, end in enumerate(row.ends):
+        ordered = row.gates if side == 0 else row.gates[::-1]
+        run = 0
+        while run < len(ordered) and ordered[run].net == rail:
+            run += 1
+        dummies.append(run)
+        outermost = ordered[0]
+        if run == 0:
+            spot = cell.at(outermost.point.x, outermost.point.y)
+            failures.append(
+                f"{where} has no dummy at its {end} end, its outermost finger at {spot} has its "
+                f"gate {nets.describe(outermost.net)}, not on {rail_name}"
+            )
+            continue
+        outer = row.outer(side)
+        if not outer:
+            failures.append(
+                f"{where}: the dummy at its {end} end has no contact on its outer diffusion"
+            )
+            continue
+        probed = [nets.probe("licon", point) for _, point in outer]
+        off = sorted({nets.describe(net) for net in probed if net != rail})
+        if off:
+            failures.append(
+                f"{where}: the dummy at its {end} end has its outer diffusion {' and '.join(off)}, "
+                f"not on {rail_name}"
+            )
+    return failures, len(devices), dummies
+
+
+def row_summary(cell, row, devices, dummies, rail_name):
+    """What was found of one good row, for the report line"""
+    left, right = dummies
+    low, high = row.ends
+    if left == right:
+        ends = f"{count(left, 'dummy', 'dummies')} at each end"
+    else:
+        ends = f"{count(left, 'dummy', 'dummies')} at its {low} end and {right} at its {high} end"
+    return (
+        f"{short_name(row.device)} row at {cell.at(*row.centre())}, "
+        f"{count(len(row.gates), 'finger')} of {count(devices, 'device')}, {ends} on {rail_name}"
+    )
+
+
+def check_dummy_fingers(cell):
+    """Every MOS row in a marked group has a dummy at each end on its guard ring's net
+
+    A row is a diffusion strip crossed by gates, and a matched row holds fingers of
+    two or more devices. Rows of a single device are judged as well, because every
+    row the library draws ends in dummies. A strip with gates in no marked group
+    fails, because it has no ring to take the rail from.
+    """
+    strips = list(cell.region("diff").merged().each())
+    poly = cell.region("poly") - cell.region("polyres")
+    gates = (poly & cell.region("diff")).merged()
+    contacts = cell.region("licon") & cell.region("diff")
+    rows = []
+    for strip in strips:
+        region = db.Region(strip)
+        crossing = list(gates.interacting(region).each())
+        if crossing:
+            rows.append((strip, region, crossing, list(contacts.interacting(region).each())))
+    if not rows:
+        return Verdict(cell.name, FINGER_RULE, True, "no MOS row")
+
+    # Judge the rows from the lower left
+    rows.sort(key=lambda r: (r[0].bbox().bottom, r[0].bbox().left))
+    marks = cell.polygons(LAYERS["mark"])
+    nets = cell.nets()
+    regions = {}
+    failures = []
+    parts = []
+    matched = 0
+    for strip, region, crossing, cuts in rows:
+        centre = strip.bbox().center()
+        where = f"row at {cell.at(centre.x, centre.y)}"
+
+        # Find the row's group, device and rail
+        if not any((region - db.Region(mark)).is_empty() for mark in marks):
+            failures.append(f"{where} lies in no marked group, so its rail is unknown")
+            continue
+        device = device_of_strip(cell, strip)
+        if device is None:
+            failures.append(f"{where} cannot be read, its implant and well match no nfet or pfet")
+            continue
+        kind = MOS[device]["ring"]
+        if kind not in regions:
+            regions[kind] = kind_region(cell, kind)
+        loop = enclosing(regions[kind], strip)
+        if loop is None:
+            why = f"no closed {kind} ring encloses it to give its rail"
+            failures.append(f"{where} cannot be read, {why}")
+            continue
+        rail = nets.probe("tap", inner_point(loop))
+        if rail is None:
+            failures.append(f"{where} cannot be read, its {kind} ring carries no net")
+            continue
+
+        # Judge its ends
+        row = read_row(strip, crossing, cuts, nets, device)
+        found, devices, dummies = judge_row(cell, row, nets, rail)
+        if found:
+            failures += found
+            continue
+        if devices >= 2:
+            matched += 1
+        parts.append(row_summary(cell, row, devices, dummies, net_name(nets, rail)))
+
+    # Report every failure, or what was found
+    if failures:
+        found = f"{count(len(failures), 'problem')} in {count(len(rows), 'MOS row')}"
+        return Verdict(cell.name, FINGER_RULE, False, f"{found}: {listing(failures, '; ')}")
+    if matched == len(rows):
+        found = count(matched, "matched row")
+    elif matched == 0:
+        found = count(len(rows), "unmatched row")
+    else:
+        unmatched = len(rows) - matched
+        found = f"{count(len(rows), 'MOS row')} ({matched} matched, {unmatched} unmatched)"
+    each = "with dummies" if len(rows) == 1 else "each with dummies"
+    text = f"{found}, {each} at both ends: {listing(parts, '; ')}"
+    return Verdict(cell.name, FINGER_RULE, True, text)
+
+
 # Files and cells
 
-CHECKS = ((DUMMY_RULE, check_dummy_ring), (GUARD_RULE, check_guard_ring))
+CHECKS = (
+    (DUMMY_RULE, check_dummy_ring),
+    (GUARD_RULE, check_guard_ring),
+    (FINGER_RULE, check_dummy_fingers),
+)
 
 
 def unjudged(name, why):
@@ -742,7 +1026,8 @@ def judge_file(path, report=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m vibrix.rules",
-        description="Check the library's own layout rules (dummy ring, guard ring) on built cells.",
+        description="Check the library's own layout rules (dummy ring, guard ring, dummy fingers) "
+        "on built cells.",
     )
     parser.add_argument("gds", nargs="+", type=Path, help="GDS files to check")
     arguments = parser.parse_args(argv)

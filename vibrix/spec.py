@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from vibrix import kit
-from vibrix.placement import OrderError, finger_order
+from vibrix.placement import ENDS, OrderError, finger_order
 
 # Kit facts that bound the spec
 GRID_UM = 0.005
@@ -129,6 +129,151 @@ MOS_TEST_CELLS = {
     "mos_mirror_nfet": {"mirror": {"device": "sky130_fd_pr__nfet_01v8"}},
     "mos_mirror_pfet": {"mirror": {"device": "sky130_fd_pr__pfet_01v8", "ratios": [2]}},
 }
+
+
+# Devices of the reference buffer cell: fvf_mirror of benches/studies/vrp_buffer.sp with its loop closed,
+# its own bias current and the follower's gate bias from a replica
+# The loop's break joins into the net drain, the follower's drain. Rows are MOS devices on shared diffusion
+# in the library's finger order, one finger width to a row. A device's W is its fingers times the row's
+# finger width. The core keeps the deck's L, its W and its mirror ratios but the pfet mirror's:
+#   nfet mirror  reference 2/0.5, copy 2/0.5, sink 56/0.5 as 4 + 4 + 112 fingers of 0.5 um. Fingers of 1 um
+#                give the reference and the copy one drain-sharing pair each, and only one device with an
+#                odd number of pairs can sit at the centre of a common-centroid row.
+#   push mirror  diode 1/0.2 and push 12/0.2 as 2 + 24 fingers of 0.5 um, sources on VR_P, push drain on VDD
+#   pfet mirror  bias_p 1/0.25 and source 8/0.25 as 2 + 16 fingers of 0.5 um, about 37 uA into the drain.
+#                The deck's ratio of 14 would move about 30 uA of the sink's current from the push device
+#                to the follower and raise the output impedance by about a third.
+#   follower     20/0.25 as 8 fingers of 2.5 um, sources on VR_P
+#   driver       6/0.15 as 4 fingers of 1.5 um
+#   capacitor    bias_decoupling, 10/10, as 4 pfet fingers of 2.5 um with source, drain and well on VDD
+# The bias generator is a beta multiplier, about 1 uA in each branch at tt:
+#   ptat nfet    ptat_diode 1/1 and level 2/1 as 2 + 4 fingers of 0.5 um, sources on VSS
+#   degenerated  8/1 as 16 fingers of 0.5 um, 8 times ptat_diode, source on the degeneration resistor
+#   ptat pfet    ptat_load 2/1, ptat_feed 2/1, reference_feed 9/1 and replica_feed 2/1 as 4 + 4 + 18 + 4
+#                fingers of 0.5 um. reference_feed gives the nfet mirror's reference 4.5 times the
+#                branch current, about 4.7 uA.
+#   degeneration 14 units of 0.35 by 5.25 um, about 86 kohm
+# A copy of the branch current, about 1 uA, sets VG through a stack from VSS: the nfet diode level, the
+# level_shift resistor and the nfet diode replica, whose source sits near VR_P as the follower's does. VR_P
+# is then the level diode's VGS, which falls with temperature, plus the resistor's drop, which rises with it:
+#   replica      1/0.25 as 2 fingers of 0.5 um
+#   level_shift  2 units of 0.35 by 5.25 um, about 12 kohm
+#   capacitor    gate_decoupling, 400 um2 as 5 nfet fingers of 8 by 10 um on VSS, holds VG against the
+#                follower's gate capacitance
+# The beta multiplier also rests with no current. The nfet startup, 0.84/1 as 2 fingers of 0.42 um, then
+# feeds ptat_n from VDD while ptat_p sits near VDD. It stays off once the branches carry current, since
+# ptat_p then lies only 0.10 to 0.21 V above ptat_n.
+# A row's fields: kit device, finger width and length, dummy fingers at each end, the kind of contact at
+# both ends of its devices' fingers (source or drain), the common source net, and its devices, each with
+# its finger count, gate net and drain net. A capacitor's: kit device, finger width and length, fingers,
+# dummies, gate net and the net of its diffusion. A resistor's: res_high_po model width, unit length,
+# units in series and its two nets, first to last.
+REFERENCE_BUFFER = {
+    "ports": ["VDD", "VSS", "VR_P"],
+    "loop": "drain",
+    "rows": {
+        "nfet_mirror": {
+            "device": "sky130_fd_pr__nfet_01v8", "finger_w_um": 0.5, "finger_l_um": 0.5, "dummies": 1,
+            "ends": "source", "source": "VSS",
+            "devices": {
+                "reference": {"fingers": 4, "gate": "bias_n", "drain": "bias_n"},
+                "copy": {"fingers": 4, "gate": "bias_n", "drain": "bias_p"},
+                "sink": {"fingers": 112, "gate": "bias_n", "drain": "VR_P"},
+            },
+        },
+        "push_mirror": {
+            "device": "sky130_fd_pr__nfet_01v8", "finger_w_um": 0.5, "finger_l_um": 0.2, "dummies": 1,
+            "ends": "source", "source": "VR_P",
+            "devices": {
+                "diode": {"fingers": 2, "gate": "push_gate", "drain": "push_gate"},
+                "push": {"fingers": 24, "gate": "push_gate", "drain": "VDD"},
+            },
+        },
+        "follower": {
+            "device": "sky130_fd_pr__nfet_01v8", "finger_w_um": 2.5, "finger_l_um": 0.25, "dummies": 1,
+            "ends": "source", "source": "VR_P",
+            "devices": {
+                "follower": {"fingers": 8, "gate": "VG", "drain": "drain"},
+            },
+        },
+        "pfet_mirror": {
+            "device": "sky130_fd_pr__pfet_01v8", "finger_w_um": 0.5, "finger_l_um": 0.25, "dummies": 1,
+            "ends": "source", "source": "VDD",
+            "devices": {
+                "bias_p": {"fingers": 2, "gate": "bias_p", "drain": "bias_p"},
+                "source": {"fingers": 16, "gate": "bias_p", "drain": "drain"},
+            },
+        },
+        "driver": {
+            "device": "sky130_fd_pr__pfet_01v8", "finger_w_um": 1.5, "finger_l_um": 0.15, "dummies": 1,
+            "ends": "source", "source": "VDD",
+            "devices": {
+                "driver": {"fingers": 4, "gate": "drain", "drain": "push_gate"},
+            },
+        },
+        "ptat_nfet": {
+            "device": "sky130_fd_pr__nfet_01v8", "finger_w_um": 0.5, "finger_l_um": 1.0, "dummies": 1,
+            "ends": "source", "source": "VSS",
+            "devices": {
+                "ptat_diode": {"fingers": 2, "gate": "ptat_n", "drain": "ptat_n"},
+                "level": {"fingers": 4, "gate": "level", "drain": "level"},
+            },
+        },
+        "degenerated": {
+            "device": "sky130_fd_pr__nfet_01v8", "finger_w_um": 0.5, "finger_l_um": 1.0, "dummies": 1,
+            "ends": "source", "source": "degeneration",
+            "devices": {
+                "degenerated": {"fingers": 16, "gate": "ptat_n", "drain": "ptat_p"},
+            },
+        },
+        "ptat_pfet": {
+            "device": "sky130_fd_pr__pfet_01v8", "finger_w_um": 0.5, "finger_l_um": 1.0, "dummies": 1,
+            "ends": "source", "source": "VDD",
+            "devices": {
+                "ptat_load": {"fingers": 4, "gate": "ptat_p", "drain": "ptat_p"},
+                "ptat_feed": {"fingers": 4, "gate": "ptat_p", "drain": "ptat_n"},
+                "reference_feed": {"fingers": 18, "gate": "ptat_p", "drain": "bias_n"},
+                "replica_feed": {"fingers": 4, "gate": "ptat_p", "drain": "VG"},
+            },
+        },
+        "replica": {
+            "device": "sky130_fd_pr__nfet_01v8", "finger_w_um": 0.5, "finger_l_um": 0.25, "dummies": 1,
+            "ends": "source", "source": "replica_source",
+            "devices": {
+                "replica": {"fingers": 2, "gate": "VG", "drain": "VG"},
+            },
+        },
+        "startup": {
+            "device": "sky130_fd_pr__nfet_01v8", "finger_w_um": 0.42, "finger_l_um": 1.0, "dummies": 1,
+            "ends": "source", "source": "ptat_n",
+            "devices": {
+                "startup": {"fingers": 2, "gate": "ptat_p", "drain": "VDD"},
+            },
+        },
+    },
+    "capacitors": {
+        "bias_decoupling": {
+            "device": "sky130_fd_pr__pfet_01v8", "finger_w_um": 2.5, "finger_l_um": 10.0, "fingers": 4,
+            "dummies": 1, "gate": "bias_p", "diffusion": "VDD",
+        },
+        "gate_decoupling": {
+            "device": "sky130_fd_pr__nfet_01v8", "finger_w_um": 8.0, "finger_l_um": 10.0, "fingers": 5,
+            "dummies": 1, "gate": "VG", "diffusion": "VSS",
+        },
+    },
+    "resistors": {
+        "degeneration": {"width_um": 0.35, "length_um": 5.25, "units": 14, "nets": ["degeneration", "VSS"]},
+        "level_shift": {"width_um": 0.35, "length_um": 5.25, "units": 2, "nets": ["replica_source", "level"]},
+    },
+}
+
+# Fields of each entry of a cell's device table
+TABLE_FIELDS = {
+    "rows": {"device", "finger_w_um", "finger_l_um", "dummies", "ends", "source", "devices"},
+    "capacitors": {"device", "finger_w_um", "finger_l_um", "fingers", "dummies", "gate", "diffusion"},
+    "resistors": {"width_um", "length_um", "units", "nets"},
+}
+DEVICE_FIELDS = {"fingers", "gate", "drain"}
 
 
 class SpecError(ValueError):
@@ -496,6 +641,168 @@ def _check(data):
     _check_compensation(data)
     _check_pair(data)
     _check_mirror(data)
+
+
+# Device tables of cells
+
+
+def _table_number(value, field, least, grid=True):
+    """Return a size of a device table, checked against a least value and the grid"""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(field, f"expected a size in um, got {value!r}")
+    if value < least - 1e-9:
+        raise SpecError(field, f"{value} um is below the least of {least} um")
+    if grid:
+        _on_grid(value, field)
+    return float(value)
+
+
+def _table_count(value, field, least):
+    """Return a whole count of a device table, at least a least value"""
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise SpecError(field, f"expected a whole number, got {value!r}")
+    if value < least:
+        raise SpecError(field, f"must be at least {least}, got {value}")
+    return value
+
+
+def _table_net(value, field):
+    """Return a net name of a device table"""
+    if not isinstance(value, str) or not value.isidentifier():
+        raise SpecError(field, f"expected a net name, got {value!r}")
+    return value
+
+
+def _table_entries(table, section):
+    """Return the entries of one section of a device table, each with exactly its fields"""
+    entries = table.get(section)
+    if not isinstance(entries, dict):
+        raise SpecError(section, "expected a table of named entries")
+    for name, entry in entries.items():
+        if not isinstance(name, str) or not name.isidentifier():
+            raise SpecError(section, f"entry name {name!r} is no identifier")
+        if not isinstance(entry, dict):
+            raise SpecError(f"{section}.{name}", "expected a table of fields")
+        wanted = TABLE_FIELDS[section]
+        for key in sorted(set(entry) - wanted):
+            raise SpecError(f"{section}.{name}.{key}", "unknown key")
+        for key in sorted(wanted - set(entry)):
+            raise SpecError(f"{section}.{name}.{key}", "missing")
+    return entries
+
+
+def _table_fingers(entry, field):
+    """Check the kit device and finger size of a row or capacitor; return the device's rail"""
+    device = entry["device"]
+    if not isinstance(device, str) or device not in kit.MOS:
+        raise SpecError(f"{field}.device", f"'{device}' is not a MOS device of the kit ({', '.join(kit.MOS)})")
+    least = kit.MOS[device]
+    _table_number(entry["finger_w_um"], f"{field}.finger_w_um", least["least_w_um"])
+    _table_number(entry["finger_l_um"], f"{field}.finger_l_um", least["least_l_um"])
+    return least["rail"]
+
+
+def check_table(table):
+    """Return the nets of a cell's device table, or raise SpecError naming the wrong field
+
+    Names of devices, capacitors and resistors share one space, so that each
+    names one instance group of the schematic.
+    """
+    if not isinstance(table, dict):
+        raise SpecError("table", "expected a table of ports, rows, capacitors and resistors")
+    for key in sorted(set(table) - {"ports", "loop", "rows", "capacitors", "resistors"}):
+        raise SpecError(key, "unknown key")
+    ports = table.get("ports")
+    if not isinstance(ports, list) or not ports:
+        raise SpecError("ports", "expected a list of port nets")
+    for port in ports:
+        _table_net(port, "ports")
+    if len(set(ports)) != len(ports):
+        raise SpecError("ports", f"ports {ports} repeat a net")
+
+    names = []
+    gates, diffusion = set(), set()
+
+    # Check every row and its finger order
+    for name, row in _table_entries(table, "rows").items():
+        field = f"rows.{name}"
+        rail = _table_fingers(row, field)
+        _table_count(row["dummies"], f"{field}.dummies", 1)
+        if row["ends"] not in ENDS:
+            raise SpecError(f"{field}.ends", f"expected one of {', '.join(ENDS)}, got {row['ends']!r}")
+        diffusion.add(_table_net(row["source"], f"{field}.source"))
+        devices = row["devices"]
+        if not isinstance(devices, dict) or not devices:
+            raise SpecError(f"{field}.devices", "expected a table of devices")
+        counts = {}
+        for device, entry in devices.items():
+            where = f"{field}.devices.{device}"
+            if not isinstance(device, str) or not device.isidentifier():
+                raise SpecError(f"{field}.devices", f"device name {device!r} is no identifier")
+            if not isinstance(entry, dict) or set(entry) != DEVICE_FIELDS:
+                raise SpecError(where, f"expected the fields {', '.join(sorted(DEVICE_FIELDS))}")
+            counts[device] = _table_count(entry["fingers"], f"{where}.fingers", 1)
+            gate = _table_net(entry["gate"], f"{where}.gate")
+            if gate == rail:
+                raise SpecError(f"{where}.gate", f"a gate on the row's rail {rail} is a dummy, not a device")
+            gates.add(gate)
+            diffusion.add(_table_net(entry["drain"], f"{where}.drain"))
+            names.append((device, where))
+        try:
+            finger_order(counts, row["ends"])
+        except OrderError as error:
+            raise SpecError(f"{field}.devices", f"finger counts {counts}: {error}") from None
+
+    # Check every capacitor
+    for name, capacitor in _table_entries(table, "capacitors").items():
+        field = f"capacitors.{name}"
+        _table_fingers(capacitor, field)
+        _table_count(capacitor["fingers"], f"{field}.fingers", 1)
+        _table_count(capacitor["dummies"], f"{field}.dummies", 1)
+        gate = _table_net(capacitor["gate"], f"{field}.gate")
+        plate = _table_net(capacitor["diffusion"], f"{field}.diffusion")
+        if gate == plate:
+            raise SpecError(f"{field}.gate", f"gate and diffusion are both on {gate}")
+        gates.add(gate)
+        diffusion.add(plate)
+        names.append((name, field))
+
+    # Check every resistor against the kit's res_high_po
+    for name, resistor in _table_entries(table, "resistors").items():
+        field = f"resistors.{name}"
+        width = resistor["width_um"]
+        if isinstance(width, bool) or not isinstance(width, (int, float)) or \
+                not any(abs(width - model) < 1e-9 for model in RES_HIGH_PO_WIDTHS_UM):
+            widths = ", ".join(f"{model}" for model in RES_HIGH_PO_WIDTHS_UM)
+            raise SpecError(f"{field}.width_um", f"{width!r} is no res_high_po model width ({widths} um)")
+        _table_number(resistor["length_um"], f"{field}.length_um", RES_HIGH_PO_LEAST_LENGTH_UM)
+        _table_count(resistor["units"], f"{field}.units", 1)
+        nets = resistor["nets"]
+        if not isinstance(nets, list) or len(nets) != 2:
+            raise SpecError(f"{field}.nets", f"expected two nets, got {nets!r}")
+        for net in nets:
+            diffusion.add(_table_net(net, f"{field}.nets"))
+        if nets[0] == nets[1]:
+            raise SpecError(f"{field}.nets", f"both ends are on {nets[0]}")
+        names.append((name, field))
+
+    # Refuse a repeated name, a port that touches nothing and a loop with no break
+    seen = {}
+    for name, where in names:
+        if name in seen:
+            raise SpecError(where, f"name {name} is also {seen[name]}")
+        seen[name] = where
+    nets = gates | diffusion | {"VDD", "VSS"}
+    for port in ports:
+        if port not in nets:
+            raise SpecError("ports", f"port {port} touches no device")
+    if "loop" in table:
+        loop = _table_net(table["loop"], "loop")
+        if loop not in gates or loop not in diffusion:
+            raise SpecError("loop", f"net {loop} must drive a gate and be driven by a drain to break a loop")
+        if loop in ports:
+            raise SpecError("loop", f"net {loop} is a port, which the loop view cannot split")
+    return sorted(nets)
 
 
 def make(changes=None, base=None):

@@ -8,6 +8,7 @@ from pathlib import Path
 import gdstk
 
 from vibrix import kit, spec as specs
+from vibrix.layout.buffer import reference_buffer
 from vibrix.layout.draw import Drawing
 from vibrix.layout.guard import guard_ring
 from vibrix.layout.mim import mim_array, mim_unit
@@ -95,6 +96,7 @@ CELLS = {
     "mos_mirror_nfet": lambda spec: mos_test_cell(spec, "mos_mirror_nfet")[0],
     "mos_mirror_pfet": lambda spec: mos_test_cell(spec, "mos_mirror_pfet")[0],
     "res_string_ref": lambda spec: res_string(spec, name="res_string_ref")[0],
+    "reference_buffer": lambda spec: reference_buffer(spec)[0],
 }
 
 # Abut every primitive with every other, drawn from the cells above

@@ -1,4 +1,4 @@
-"""Interdigitated MOS pair and current mirror"""
+"""Interdigitated MOS pair, current mirror and general rows"""
 
 import math
 from dataclasses import dataclass
@@ -220,7 +220,7 @@ def _draw_row(drawing, row, rail, gate_rows, bus_rows):
 
 
 def _guard(drawing, row, rail, placed, ring_width):
-    """Mark the row, draw its guard ring and run the rail out to it"""
+    """Mark the row, draw its guard ring and run the rail out to it; return the ring's inner box"""
     layers = kit.MOS[row.device]
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()
     drawing.mark(layers["ring"], (x0, y0, x1, y1))
@@ -243,6 +243,7 @@ def _guard(drawing, row, rail, placed, ring_width):
     # Fill the ring's hole with the devices' well, one well with the ring's
     if layers["well"]:
         drawing.rect(layers["well"], *inner)
+    return inner
 
 
 def _centroids(row, gates):
@@ -307,6 +308,120 @@ def mos_mirror(spec, name="mos_mirror"):
     return drawing, _centroids(row, placed["gates"])
 
 
+@dataclass
+class Exit:
+    """A place where one net of a drawn block leaves it on met2, towards the left"""
+
+    net: str
+    x: float
+    y: float
+    height: float
+
+
+# Left end of the buses of a general row, where its nets leave it, um
+# At 0.45 um left of the first contact the via of a gate bus clears the outer
+# contact's li1, and its met1 and met2 stay 0.16 um from the via's centre.
+EXIT_X = -0.45
+EXIT_REACH = VIA / 2 + VIA_END
+
+# Enclosure of the rail's vias in the ring's corner, um
+CORNER_ENCLOSURE = 0.1
+
+
+def _rows_of_nets(devices, source, rail):
+    """Return the gate nets and the met2 bus nets of a general row
+
+    A gate net that is also a drain or the source comes first, so that its
+    diffusion runs down to the gate bus on met1 with no bus of its own.
+    """
+    gates = list(dict.fromkeys(gate for _, gate, _ in devices.values()))
+    diffusion = list(dict.fromkeys([source] + [drain for _, _, drain in devices.values()]))
+    diodes = [net for net in gates if net in diffusion]
+    if diodes:
+        gates.remove(diodes[0])
+        gates.insert(0, diodes[0])
+    buses = [net for net in diffusion if net != rail and net != gates[0]]
+    return gates, buses
+
+
+def _bus_exits(drawing, placed, row):
+    """Run every gate bus and met2 bus of a drawn row out to its left end; return the exits"""
+    exits = []
+    half = BUS_HEIGHT / 2
+
+    # Lift each gate bus to met2 at the left end
+    for net, y in placed["gate_y"].items():
+        first = min(placed["heads"][k] for k, gate in enumerate(row.gates) if gate == net)
+        drawing.rect("met1", EXIT_X - EXIT_REACH, y - GATE_BUS_HEIGHT / 2, first, y + GATE_BUS_HEIGHT / 2)
+        drawing.rect("via1", EXIT_X - VIA / 2, y - VIA / 2, EXIT_X + VIA / 2, y + VIA / 2)
+        drawing.rect("met2", EXIT_X - EXIT_REACH, y - half, EXIT_X + EXIT_REACH, y + half)
+        exits.append(Exit(net, EXIT_X, y, BUS_HEIGHT))
+
+    # Stretch each met2 bus to the left end
+    fingers = len(row.names)
+    for net, y in placed["bus_y"].items():
+        first = min(k * placed["pitch"] for k, contact in enumerate(row.contacts)
+                    if contact == net and row.dummies <= k <= fingers - row.dummies)
+        drawing.rect("met2", EXIT_X - EXIT_REACH, y - half, first - BUS_END, y + half)
+        exits.append(Exit(net, EXIT_X, y, BUS_HEIGHT))
+    return exits
+
+
+def rail_exit(drawing, rail, inner, ring_width):
+    """Lift a guard ring's net to met2 at the ring's lower left corner and return the exit"""
+    corner = (inner[0] - ring_width, inner[1] - ring_width, inner[0], inner[1])
+    drawing.rect("met2", *corner)
+    drawing.cuts("via1", *corner, enclosure=CORNER_ENCLOSURE)
+    return Exit(rail, inner[0] - ring_width / 2, inner[1] - ring_width / 2, ring_width)
+
+
+def _general_row(name, device, width, length, devices, source, ends, dummies, ring_width, order):
+    """Draw a row of devices in a guard ring with its nets run out to the left"""
+    rail = kit.MOS[device]["rail"]
+    gate_rows, bus_rows = _rows_of_nets(devices, source, rail)
+    row = _row(order, device, width, length, dummies,
+               gate_net={key: gate for key, (_, gate, _) in devices.items()},
+               drain_net={key: drain for key, (_, _, drain) in devices.items()},
+               source_net=source, ends=ends, rail=rail)
+    drawing = Drawing(name)
+    placed = _draw_row(drawing, row, rail, gate_rows=gate_rows, bus_rows=bus_rows)
+
+    # Run the buses out before the ring is drawn, so that the ring clears them
+    exits = _bus_exits(drawing, placed, row)
+    inner = _guard(drawing, row, rail, placed, ring_width)
+    exits.append(rail_exit(drawing, rail, inner, ring_width))
+    drawing.close()
+    return drawing, _centroids(row, placed["gates"]), exits
+
+
+def mos_row(device, width, length, devices, source, ends="source", dummies=1, ring_width=1.0, name="mos_row"):
+    """Draw one or more devices on shared diffusion in a guard ring of their kind
+
+    devices maps each device to its finger count, gate net and drain net; the
+    fingers follow the library's finger order for the row's ends. The common
+    source net may be the rail or any other net. Each end has dummies with
+    their gates and outer diffusion on the rail. Every net but the rail leaves
+    the row at its left end on met2, at EXIT_X, and the rail leaves on met2 at
+    the ring's lower left corner. Returns the closed drawing, the centroid of
+    every device in um and the exits.
+    """
+    counts = {key: fingers for key, (fingers, _, _) in devices.items()}
+    order = finger_order(counts, ends)
+    return _general_row(name, device, width, length, devices, source, ends, dummies, ring_width, order)
+
+
+def mos_capacitor(device, width, length, fingers, gate, diffusion, dummies=1, ring_width=1.0, name="mos_capacitor"):
+    """Draw a MOS capacitor of equal fingers in a guard ring of its kind
+
+    Drains and sources are all on the diffusion net, so the fingers need no
+    order, and any count will do. Dummies sit at both ends as in a row.
+    Returns the closed drawing, the centroid of its fingers and the exits.
+    """
+    devices = {name: (fingers, gate, diffusion)}
+    order = [name] * fingers
+    return _general_row(name, device, width, length, devices, diffusion, "source", dummies, ring_width, order)
+
+
 def _label(drawing, placed, row):
     """Label the gate buses on met1 and the drain buses on met2 at the row's centre"""
     centre = len(row.names) * placed["pitch"] / 2
@@ -337,8 +452,9 @@ class Finger:
 
 
 # Conductors and cuts that the finger measurement follows
-CONDUCTORS = ("poly", "tap", "li1", "met1", "met2")
-CUTS = (("poly", "licon", "li1"), ("tap", "licon", "li1"), ("li1", "mcon", "met1"), ("met1", "via1", "met2"))
+CONDUCTORS = ("poly", "tap", "li1", "met1", "met2", "met3")
+CUTS = (("poly", "licon", "li1"), ("tap", "licon", "li1"), ("li1", "mcon", "met1"), ("met1", "via1", "met2"),
+        ("met2", "via2", "met3"))
 UNLABELLED = "?"
 
 
@@ -346,8 +462,9 @@ def measure_fingers(path):
     """Return every finger of the top cell of a GDS, left to right
 
     Each gate is poly over diffusion. Its gate net is found through poly, licon,
-    li1 and metal to a label, and each side's net through the nearest column of
-    diffusion contacts. The diffusion itself is left out of the connectivity,
+    li1 and metal up to met3 to a label, and each side's net through the nearest
+    diffusion contact beside it within the gate's own span, so that a cell may
+    hold several rows. The diffusion itself is left out of the connectivity,
     because it runs under every gate and would join all contacts into one net.
     """
     path = Path(path)
@@ -396,25 +513,22 @@ def measure_fingers(path):
             return UNLABELLED
         return ",".join(sorted(labels[net.cluster_id]))
 
-    # Find the contact columns on the diffusion
-    contacts = (region("licon") & region("diff")).merged()
-    columns = {}
-    for polygon in contacts.each():
-        box = polygon.bbox()
-        columns.setdefault(box.center().x, box.center())
+    # Find the diffusion contacts
+    contacts = [polygon.bbox().center() for polygon in (region("licon") & region("diff")).merged().each()]
 
-    # Find the nets of every gate and its sides
+    # Find the nets of every gate and its sides, from the contacts of its own row
     fingers = []
     for polygon in (region("poly") & region("diff")).merged().each():
         box = polygon.bbox()
-        left = [x for x in columns if x < box.left]
-        right = [x for x in columns if x > box.right]
+        row = [point for point in contacts if box.bottom <= point.y <= box.top]
+        left = [point for point in row if point.x < box.left]
+        right = [point for point in row if point.x > box.right]
         fingers.append(Finger(
             x=round(box.center().x * dbu, 4),
             y=round(box.center().y * dbu, 4),
             gate=net_at("poly", box.center()),
-            left=net_at("li1", columns[max(left)]) if left else UNLABELLED,
-            right=net_at("li1", columns[min(right)]) if right else UNLABELLED,
+            left=net_at("li1", max(left, key=lambda point: (point.x, point.y))) if left else UNLABELLED,
+            right=net_at("li1", min(right, key=lambda point: (point.x, -point.y))) if right else UNLABELLED,
         ))
     if not fingers:
         raise ValueError(f"{path} has no gate over diffusion")

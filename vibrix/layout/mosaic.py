@@ -13,6 +13,7 @@ PRIMITIVES = (
     "mos_pair_pfet",
     "mos_mirror_nfet",
     "mos_mirror_pfet",
+    "reference_buffer",
 )
 
 # Net that every primitive ties to the substrate, which joins all its pieces

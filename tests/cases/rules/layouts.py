@@ -1,5 +1,6 @@
 """Synthetic cells for the own layout rules"""
 
+import math
 from pathlib import Path
 
 import gdstk
@@ -210,11 +211,93 @@ def mark(cell, box, kind):
 
 
 def device_group(cell, origin=(0.0, 0.0)):
-    """A stand-in device group, 10 um by 6 um"""
+    """A stand-in device group, 10 um by 6 um
+
+    It is bare diffusion with no gate, so that the dummy finger rule finds no row in it.
+    """
     x, y = origin
     shape(cell, "diff", x + 1.0, y + 1.0, x + 9.0, y + 5.0)
-    shape(cell, "poly", x + 4.85, y + 0.5, x + 5.15, y + 5.5)
     return (x, y, x + 10.0, y + 6.0)
+
+
+# MOS rows
+
+FINGER_PITCH_UM = 1.0
+GATE_UM = 0.3
+FINGER_W_UM = 2.0
+HEAD_Y_UM = -0.8
+DIFF_END_UM = 0.3
+
+# Net of a finger or contact that the row ties to its ring, and marks for faults
+RAIL = None
+FLOATING = "floating"
+NO_CONTACT = ""
+
+# Nets of a pair row ABBA and a mirror row OORROO, each with one dummy at each end
+PAIR_GATES = [RAIL, "GA", "GB", "GB", "GA", RAIL]
+PAIR_CONTACTS = [RAIL, "DA", "S", "DB", "S", "DA", RAIL]
+MIRROR_GATES = [RAIL] + ["IN"] * 6 + [RAIL]
+MIRROR_CONTACTS = [RAIL, RAIL, "OUT1", RAIL, "IN", RAIL, "OUT1", RAIL, RAIL]
+
+
+def mos_row(cell, kind, gates, contacts, skip=(), marked=True, ring=True, implant=True):
+    """A row of fingers on one diffusion strip in a guard ring, fingers along x from 0
+
+    gates holds the net of every gate and contacts the net of every contact column
+    between and beyond them: RAIL ties it to the ring, FLOATING leaves a gate with no
+    contact, NO_CONTACT leaves a column out, and any other name is a label. Gates
+    listed in skip are not drawn, so their diffusion runs on unbroken.
+    """
+    device = "nfet" if kind == "sub" else "pfet"
+    implant_layer = "nsdm" if device == "nfet" else "psdm"
+    fingers = len(gates)
+    assert len(contacts) == fingers + 1
+    box = (-0.5, HEAD_Y_UM - 0.4, fingers * FINGER_PITCH_UM + 0.5, FINGER_W_UM + 0.7)
+    ring_bottom = box[1] - RING_CLEARANCE_UM - RING_WIDTH_UM / 2
+    ring_top = box[3] + RING_CLEARANCE_UM + RING_WIDTH_UM / 2
+
+    # Draw the diffusion and its implant
+    x_high = fingers * FINGER_PITCH_UM + DIFF_END_UM
+    shape(cell, "diff", -DIFF_END_UM, 0.0, x_high, FINGER_W_UM)
+    if implant:
+        grow = IMPLANT_ENCLOSURE_UM
+        shape(cell, implant_layer, -DIFF_END_UM - grow, -grow, x_high + grow, FINGER_W_UM + grow)
+
+    # Draw every gate with its head, tied by its net
+    for index, net in enumerate(gates):
+        if index in skip:
+            continue
+        x = index * FINGER_PITCH_UM + FINGER_PITCH_UM / 2
+        shape(cell, "poly", x - GATE_UM / 2, HEAD_Y_UM - 0.2, x + GATE_UM / 2, FINGER_W_UM + 0.15)
+        if net == FLOATING:
+            continue
+        cut(cell, "licon", x, HEAD_Y_UM, 0.17)
+        shape(cell, "li1", x - 0.15, HEAD_Y_UM - 0.2, x + 0.15, HEAD_Y_UM + 0.2)
+        if net is RAIL:
+            cut(cell, "mcon", x, HEAD_Y_UM, 0.17)
+            shape(cell, "met1", x - 0.15, ring_bottom, x + 0.15, HEAD_Y_UM + 0.15)
+        else:
+            label(cell, "li1", net, x, HEAD_Y_UM)
+
+    # Draw every contact column, tied by its net
+    for index, net in enumerate(contacts):
+        if net == NO_CONTACT:
+            continue
+        x = index * FINGER_PITCH_UM
+        cut(cell, "licon", x, FINGER_W_UM / 2, 0.17)
+        shape(cell, "li1", x - 0.1, 0.3, x + 0.1, FINGER_W_UM + 0.5)
+        if net is RAIL:
+            cut(cell, "mcon", x, FINGER_W_UM + 0.3, 0.17)
+            shape(cell, "met1", x - 0.15, FINGER_W_UM + 0.15, x + 0.15, ring_top)
+        else:
+            label(cell, "li1", net, x, FINGER_W_UM / 2)
+
+    # Mark the group and ring it
+    if marked:
+        mark(cell, box, kind)
+    if ring:
+        guard_ring(cell, kind, box)
+    return box
 
 
 # Cases, each written to the path it is given
@@ -408,6 +491,118 @@ def two_top_cells(path):
     return write(library, path)
 
 
+def row_cell(path, kind="sub", gates=PAIR_GATES, contacts=PAIR_CONTACTS, **row):
+    """One MOS row in its guard ring"""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell(Path(path).stem)
+    mos_row(cell, kind, gates, contacts, **row)
+    return write(library, path)
+
+
+def pair_clean(path):
+    return row_cell(path)
+
+
+def mirror_clean(path):
+    return row_cell(path, "nwell", MIRROR_GATES, MIRROR_CONTACTS)
+
+
+def pair_left_dummy_deleted(path):
+    return row_cell(path, gates=PAIR_GATES[1:], contacts=PAIR_CONTACTS[1:])
+
+
+def pair_right_dummy_deleted(path):
+    return row_cell(path, gates=PAIR_GATES[:-1], contacts=PAIR_CONTACTS[:-1])
+
+
+def mirror_left_dummy_deleted(path):
+    return row_cell(path, "nwell", MIRROR_GATES[1:], MIRROR_CONTACTS[1:])
+
+
+def mirror_right_dummy_deleted(path):
+    return row_cell(path, "nwell", MIRROR_GATES[:-1], MIRROR_CONTACTS[:-1])
+
+
+def pair_right_dummy_gate_removed(path):
+    return row_cell(path, skip={len(PAIR_GATES) - 1})
+
+
+def dummy_gate_on_signal(path):
+    return row_cell(path, gates=["GA"] + PAIR_GATES[1:])
+
+
+def dummy_outer_off_rail(path):
+    return row_cell(path, contacts=PAIR_CONTACTS[:-1] + ["DA"])
+
+
+def dummy_outer_without_contact(path):
+    return row_cell(path, contacts=[NO_CONTACT] + PAIR_CONTACTS[1:])
+
+
+def dummy_gate_floating(path):
+    return row_cell(path, gates=PAIR_GATES[:-1] + [FLOATING])
+
+
+def two_dummies_left(path):
+    return row_cell(path, gates=[RAIL] + PAIR_GATES, contacts=[RAIL] + PAIR_CONTACTS)
+
+
+def two_dummies_right(path):
+    return row_cell(path, gates=PAIR_GATES + [RAIL], contacts=PAIR_CONTACTS + [RAIL])
+
+
+def single_device_row(path):
+    gates = [RAIL] + ["G"] * 4 + [RAIL]
+    contacts = [RAIL, "D", "S", "D", "S", "D", RAIL]
+    return row_cell(path, gates=gates, contacts=contacts)
+
+
+def single_device_row_bare(path):
+    return row_cell(path, gates=["G"] * 4, contacts=["D", "S", "D", "S", "D"])
+
+
+def row_unmarked(path):
+    return row_cell(path, marked=False)
+
+
+def row_without_ring(path):
+    return row_cell(path, ring=False)
+
+
+def row_without_implant(path):
+    return row_cell(path, implant=False)
+
+
+def pair_rotated_right_dummy_deleted(path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    core = library.new_cell("pair_core")
+    mos_row(core, "sub", PAIR_GATES[:-1], PAIR_CONTACTS[:-1])
+    cell = library.new_cell(Path(path).stem)
+    cell.add(gdstk.Reference(core, (0.0, 0.0), rotation=math.pi / 2))
+    return write(library, path)
+
+
+def two_rows(path, bad_first):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    good = library.new_cell("pair_good")
+    mos_row(good, "sub", PAIR_GATES, PAIR_CONTACTS)
+    bad = library.new_cell("pair_bad")
+    mos_row(bad, "sub", PAIR_GATES[1:], PAIR_CONTACTS[1:])
+    cell = library.new_cell(Path(path).stem)
+    first, last = (bad, good) if bad_first else (good, bad)
+    cell.add(gdstk.Reference(first, (0.0, 0.0)))
+    cell.add(gdstk.Reference(last, (20.0, 0.0)))
+    return write(library, path)
+
+
+def two_rows_bad_first(path):
+    return two_rows(path, bad_first=True)
+
+
+def two_rows_bad_last(path):
+    return two_rows(path, bad_first=False)
+
+
 def missing_gds(path):
     return Path(path)
 
@@ -462,6 +657,27 @@ CASES = {
     "two_groups_bad_first": two_groups_bad_first,
     "two_groups_bad_last": two_groups_bad_last,
     "two_top_cells": two_top_cells,
+    "pair_clean": pair_clean,
+    "mirror_clean": mirror_clean,
+    "pair_left_dummy_deleted": pair_left_dummy_deleted,
+    "pair_right_dummy_deleted": pair_right_dummy_deleted,
+    "mirror_left_dummy_deleted": mirror_left_dummy_deleted,
+    "mirror_right_dummy_deleted": mirror_right_dummy_deleted,
+    "pair_right_dummy_gate_removed": pair_right_dummy_gate_removed,
+    "dummy_gate_on_signal": dummy_gate_on_signal,
+    "dummy_outer_off_rail": dummy_outer_off_rail,
+    "dummy_outer_without_contact": dummy_outer_without_contact,
+    "dummy_gate_floating": dummy_gate_floating,
+    "two_dummies_left": two_dummies_left,
+    "two_dummies_right": two_dummies_right,
+    "single_device_row": single_device_row,
+    "single_device_row_bare": single_device_row_bare,
+    "row_unmarked": row_unmarked,
+    "row_without_ring": row_without_ring,
+    "row_without_implant": row_without_implant,
+    "pair_rotated_right_dummy_deleted": pair_rotated_right_dummy_deleted,
+    "two_rows_bad_first": two_rows_bad_first,
+    "two_rows_bad_last": two_rows_bad_last,
     "missing_gds": missing_gds,
     "garbled_gds": garbled_gds,
     "truncated_gds": truncated_gds,

@@ -68,7 +68,7 @@ Each primitive closes its drawing with an abutment box on the kit's boundary lay
 
 The pair's contacts alternate drain and source along the row, and each drain between two fingers joins two fingers of one device, so the order ABBA puts drains of A at both ends. The mirror's fingers come in pairs that share a drain, with sources at both ends on the rail. `vibrix.layout.mos.finger_order` refuses a finger count that cannot share diffusion this way or has no common centroid.
 
-The mosaic cell `abutment_mosaic` places the test cells of the MIM array, both guard rings, the string, both pairs and both mirrors in a row and again in a column. The order is a walk that puts every ordered pair of primitives side by side once, the same primitive twice included, so each primitive meets every other on its left and right and above and below. The primitives' ground nets are one net, VSS, because they all tap the substrate. The planted fault `abutment_box_tight` halves every keep-out, and the mosaic's DRC catches it.
+The mosaic cell `abutment_mosaic` places the test cells of the MIM array, both guard rings, the string, both pairs and both mirrors, and the cell `reference_buffer`, in a row and again in a column. The order is a walk that puts every ordered pair of primitives side by side once, the same primitive twice included, so each primitive meets every other on its left and right and above and below. The primitives' ground nets are one net, VSS, because they all tap the substrate. The planted fault `abutment_box_tight` halves every keep-out, and the mosaic's DRC catches it.
 
 ## The spec
 
@@ -137,7 +137,9 @@ The study VR_P charge compensation, in `doc/studies/reference_architecture.rst`,
 
 ## Own layout rules
 
-Extraction cannot see a missing dummy ring or guard ring, because neither changes the circuit. `make check-rules` therefore runs `vibrix.rules` on every built GDS. It checks that every MIM array has a complete ring of dummy units with both plates of each on VSS and a unit in every lattice slot inside the ring, and that every marked device group lies inside a closed guard ring of the right kind. A primitive marks a group with a rectangle and a `guard=sub` or `guard=nwell` label on layer 236/0, which no kit deck reads.
+Extraction cannot see a missing dummy ring or guard ring, because neither changes the circuit, and LVS drops a mirror's dummy fingers, because all their terminals sit on the rail. `make check-rules` therefore runs `vibrix.rules` on every built GDS. It checks that every MIM array has a complete ring of dummy units with both plates of each on VSS and a unit in every lattice slot inside the ring, and that every marked device group lies inside a closed guard ring of the right kind. A primitive marks a group with a rectangle and a `guard=sub` or `guard=nwell` label on layer 236/0, which no kit deck reads.
+
+The dummy-finger rule reads every MOS row, a diffusion strip crossed by nfet or pfet gates, and checks that its outermost finger at each end is a dummy with its gate and its outer diffusion on the net of the row's guard ring. It judges rows of a single device as well as matched rows, which hold fingers of two or more devices, and it fails any row that it cannot read: one outside a marked group, one without a closed ring of its kind, or one with a floating gate.
 
 ## Results
 
@@ -154,11 +156,12 @@ The figures below come from `signoff run signoff/frontend.toml -v` on the defaul
 | mos_pair_pfet | clean | 18 devices, 6 ports match | 519 | 102.4 |
 | mos_mirror_nfet | clean | 10 devices, 3 ports match | 215 | 13.2 |
 | mos_mirror_pfet | clean | 6 devices, 3 ports match | 183 | 27.4 |
-| abutment_mosaic | clean | 2104 devices, 637 ports match | | |
+| reference_buffer | clean | 271 devices, 3 ports match | 12187 | 414.8 |
+| abutment_mosaic | clean | 7230 devices, 749 ports match | | |
 
 The pair's dummies share a drain contact with A, so its schematic holds them as off devices from DA to the rail. The mirrors' dummies have every terminal on the rail, so LVS drops them. The mosaic's area is the bounding box of a row and a column and means nothing, so the table leaves it out.
 
-In the extracted `cdac_array`, each group's bottom plate has about 5% of its capacitance again to its own top plate, and at most 2.5 fF to the other side's top plate. The top plates have 49 fF (TP) and 41 fF (TN) to VSS and 75 fF between them, which is well inside the 8% of the array that the plan allows for Cp. Both faults of the own rules, `dummy_ring_deleted` and `guard_ring_deleted`, are caught by `make check-rules` in the full sign-off run, and `msb_off_centroid` by the linearity bench (below).
+In the extracted `cdac_array`, each group's bottom plate has about 5% of its capacitance again to its own top plate, and at most 2.5 fF to the other side's top plate. The top plates have 49 fF (TP) and 41 fF (TN) to VSS and 75 fF between them, which is well inside the 8% of the array that the plan allows for Cp. The three faults of the own rules, `dummy_ring_deleted`, `dummy_finger_deleted` and `guard_ring_deleted`, are caught by `make check-rules` in the full sign-off run, and `msb_off_centroid` by the linearity bench (below).
 
 ## Linearity of the extracted array
 
