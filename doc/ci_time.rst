@@ -6,27 +6,27 @@ CI must end within 60 minutes on a 2-core machine. This page gives the measured 
 Steps of .ci/run
 ----------------
 
-The figures of this release come from one run of ``bash .ci/run`` on a clean clone of the commit that recorded the compensation study, under ``taskset -c 0,1`` on 2 cores, with an empty HOME and the locked files beside the clone. The previous release's figures come from the second of its two runs of the same kind. Install, build and the test step come from the lines that ``.ci/run`` prints. The unit tests come from pytest, and DRC, LVS, extraction, the specification rows and faults from the lines of ``signoff run``. The test step holds the unit tests, ``make check-rules`` and the whole sign-off run.
+The figures of this release come from one run of ``bash .ci/run`` on a clean clone of the commit that added the reference buffer cell, under ``taskset -c 0,1`` on 2 cores, with an empty HOME and the locked files beside the clone. Scratch runs of ngspice kept the other six cores busy during most of it, so the figures may read high. The previous release's figures come from the run of the commit that recorded the compensation study. Install, build and the test step come from the lines that ``.ci/run`` prints. The unit tests come from pytest, and DRC, LVS, extraction, the specification rows and faults from the lines of ``signoff run``. The test step holds the unit tests, ``make check-rules`` and the whole sign-off run.
 
 =======================================  ==============  ============
 Step                                     Previous        This
                                          release, s      release, s
 =======================================  ==============  ============
-Install (venv and pip)                   9               14
-Build (sizing, GDS, schematics)          10              17
-Unit tests                               78.6            119.4
-DRC                                      18              17
-LVS                                      19              24
-Extraction                               18              22
-Specification rows (all benches)         102             115
-Faults                                   124             173
-Whole test step                          318             428
-Whole run                                338             459
+Install (venv and pip)                   14              15
+Build (sizing, GDS, schematics)          17              22
+Unit tests                               119.4           176.7
+DRC                                      17              93
+LVS                                      24              72
+Extraction                               22              72
+Specification rows (all benches)         115             383
+Faults                                   173             271
+Whole test step                          428             885
+Whole run                                459             922
 =======================================  ==============  ============
 
-DRC, LVS and extraction cover ten cells, among them the string, the four MOS test cells and ``abutment_mosaic``, whose 164 places hold 2104 devices, the most of any cell. The specification rows hold the linearity bench and the two benches of the primitives. The faults take longest because each one copies the project and builds it again, and ``msb_off_centroid`` also extracts the array and runs the linearity bench at every corner and sample.
+DRC, LVS and extraction cover eleven cells, among them the string, the four MOS test cells, ``reference_buffer`` and ``abutment_mosaic``, whose places now hold 7230 devices with the buffer's copies, the most of any cell. The specification rows hold the linearity bench, the two benches of the primitives, and the reference, loop and mismatch benches of the buffer. The faults take long because each one copies the project and builds it again, and ``msb_off_centroid`` also extracts the array and runs the linearity bench at every corner and sample.
 
-This release adds the compensation bank's bookkeeping at three corners to the sizing report, and the build grew from 10 to 17 s. Every fault's copy builds it again. The unit tests add the bank's bookkeeping, with a made-up buffer at three corners, and the tests of the bank probe and the gate-charge runner, one of which runs a short ngspice deck. The run was made once and not repeated on 8 cores.
+This release adds the reference buffer to the layouts, the mosaic and the benches. The mosaic's copies of the buffer make DRC, LVS and extraction three to four times slower, and the reference bench's load step and start-up transients add most of the time of the specification rows. The whole run takes 15 minutes of the 60. The run was made once and not repeated on 8 cores.
 
 Benches of the primitives
 -------------------------
@@ -40,6 +40,8 @@ res_taps, tt, 40 samples      5.4
 res_taps, ss_hot              4.5
 mismatch, tt, 40 samples      51.2
 ============================  ===========================
+
+The reference buffer's benches were timed the same way. ``reference`` at tt took 76.6 s on the cell's first placement, most of it in the start-up transient of 20 us, and ``reference_mismatch`` at tt with 40 samples took 20.2 s.
 
 Linearity bench
 ---------------

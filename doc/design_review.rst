@@ -184,7 +184,7 @@ Findings of the reference architecture study
      - A buffer taken as its low-frequency resistance alone understates its error by about half. The flipped follower's output rises above a few MHz as an inductance C_x / (gm1 gm_push), and with its 17.1 ohm alone the bookkeeping gave 0.19 LSB where the transistor probe gave 0.33 LSB.
      - serious
      - The bookkeeping takes R in series with L, fitted to the buffer's impedance at 1 and 100 MHz, and then lies within about 5% of the transistor probe. The spec's ``[buffer]`` holds both.
-     - ``test_buffer_inductance_by_hand``; the buffer probe's fit against the bookkeeping in the reference architecture study.
+     - ``test_buffer_inductance_by_hand``; the buffer probe's fit against the bookkeeping in the reference architecture study; the reference bench, whose impedance at 1 and 100 MHz on the drawn cell row B3 compares with the fit.
    * - R2
      - The claim that charge averaging halves the ripple depends on the buffer's speed. Against conventional steps of equal size it gives 0.406 at the plan's 40 ohm and 150 pF, 0.444 at the first chosen buffer's 24.2 ohm, 0.431 at 28.3 ohm with 23.7 nH, 0.427 at the spec's 31.4 ohm with 28.3 nH, and 0.534 at 17.1 ohm, where the claim fails.
      - moderate
@@ -254,7 +254,7 @@ These rows come from designing the bank, from its transistor probe and from choo
      - Both buffers starve at ss, 1.62 V and -40 C. The follower's drain sits only 52 to 84 mV above VR_P, ``fvf_mirror`` with the plan's string finds no working operating point, and with the 44 kohm string the bank probe gives 1.70 LSB. A first probe run with the plan's string and the bank left open gave 1.14 LSB.
      - serious
      - None in this study, which draws no buffer. The buffer cell with its replica must give the follower headroom at slow and cold, for example by a lower VR_P there, which the plan's 0.5 V allows. The crossing stays listed.
-     - The failure entry of ``benches/studies/buffer_fits.toml``; the bank probe at ``ss_cold``; later the reference bench at the crossings (``vibrix:crossing:slow_cold``).
+     - The failure entry of ``benches/studies/buffer_fits.toml``; the bank probe at ``ss_cold``; the reference bench of the drawn cell at the crossings (``benches/studies/reference_crossings.py``), where the loop still has no gain (row B6), and the pending row ``vibrix:crossing:slow_cold``.
    * - C3
      - The first model of a sink cell took C VR_P less half a switch's gate charge, as the turn-on of its VR_P switch alone would give. The cell-charge run found the sink taking 0.17 fC more than C VR_P at tt, because its VSS switch dumps channel charge on the unit as it opens and VR_P refills it.
      - minor
@@ -363,3 +363,13 @@ These rows come from the reference buffer cell, whose benches compare it with th
      - moderate
      - The overshoot row on the extracted cell holds the loop's stability, and the phase margin is printed beside it as a stretch row.
      - The rows ``reference_overshoot`` and ``reference_phase_margin`` in the full sign-off run.
+   * - B5
+     - Over 40 mismatch samples at tt, VR_P spreads with a sigma of 17.7 mV and reaches 0.607 V at mean plus three sigma, and the buffer's current spreads with a sigma of 23 uA, from 99 to 196 uA. The bias runs on fingers of 0.5 um width, the replica has 0.25 um2 of gate, and the beta multiplier's diode and its degenerated device sit in separate rows.
+     - moderate
+     - None kept. A replica stack scaled by four, with four times the replica's current, brought the sigma to 13.3 mV and VR_P inside 0.5 to 0.6 V at three sigma, but its faster VG raised the overshoot past 25% at tt and ff_cold. VR_P sets the full scale, not the linearity, so the row is printed only. The current's spread reaches the front end's current row, which the current bench must hold over mismatch.
+     - The stretch row ``reference_vr_p_mismatch`` in the full sign-off run; the section The reference buffer cell of the reference architecture study; later the current bench (``frontend:spec:supply_current``).
+   * - B6
+     - At the plan's crossings the drawn buffer fails rows that hold at the corners. At ss, 1.62 V and -40 C the loop has no gain (458 ohm at 1 MHz), VR_P reaches 0.6027 V and the start-up 11.1 us. At ff, 1.62 V and 125 C VR_P falls to 0.467 V. The beta multiplier's current makes the buffer draw 103.8 to 209.2 uA over the crossings.
+     - serious
+     - None yet. Replicas that held VR_P inside 0.5 to 0.6 V at every crossing where the loop works did so only at about 0.59 V at tt, where the mismatch carries it past 0.6 V, so the cell keeps VR_P centred at the corners. The slow and cold crossing needs headroom for the follower, as row C2 says.
+     - ``python benches/studies/reference_crossings.py`` at the six crossings, recorded in the reference architecture study; the pending rows ``vibrix:crossing:slow_cold``, ``vibrix:crossing:fast_hot_low_supply`` and ``vibrix:crossing:passives_skewed``.

@@ -93,3 +93,21 @@ def test_post_options_leave_out_the_ratios_only_where_the_probe_has_no_fit(name,
 def test_post_options_fail_on_a_missing_fits_file(tmp_path):
     with pytest.raises(ValueError, match="does not exist"):
         crossings.post_options("tt", "reference", tmp_path / "no_fits.toml")
+
+
+def test_run_all_prints_each_job_under_its_prefix(capsys):
+    jobs = {"first": ("tt", lambda core: {"vr_p_v": 0.55}), "second": ("ff_hot", lambda core: {"vr_p_v": 0.47})}
+    crossings.run_all(jobs, crossings.Cores(["0"]), "test")
+    out = capsys.readouterr().out.splitlines()
+    print(out)
+    assert out == ["tt_vr_p_v = 0.55", "ff_hot_vr_p_v = 0.47"]
+
+
+def test_run_all_fails_when_one_job_fails(capsys):
+    def broken(core):
+        raise RuntimeError("ngspice failed")
+
+    jobs = {"good": ("tt", lambda core: {"vr_p_v": 0.55}), "bad": ("ss_cold", broken)}
+    with pytest.raises(SystemExit, match="1 of 2 runs failed: bad"):
+        crossings.run_all(jobs, crossings.Cores(["0"]), "test")
+    assert capsys.readouterr().out.splitlines() == ["tt_vr_p_v = 0.55"]

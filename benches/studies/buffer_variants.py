@@ -3,14 +3,13 @@
 import argparse
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE))
 import reference_crossings  # noqa: E402
-from buffer_probe import Cores, progress  # noqa: E402
+from buffer_probe import Cores  # noqa: E402
 
 DEFAULT_FOLDER = ROOT / "build" / "buffer_variants"
 
@@ -108,25 +107,14 @@ def main(argv=None):
     cores = Cores(arguments.cores.split(","))
 
     # Run them, one ngspice run per core at a time
-    def work(name):
-        progress(f"running variant {name} at {arguments.condition}")
-        try:
-            return name, reference_crossings.run(arguments.condition, decks[name], folder / name / "run", cores.core()), None
-        except (ValueError, RuntimeError) as error:
-            progress(f"FAILED variant {name}: {error}")
-            return name, None, str(error)
+    jobs = {}
+    for name, deck_text in decks.items():
 
-    failures = []
-    with ThreadPoolExecutor(max_workers=len(cores.cores)) as pool:
-        for name, figures, error in pool.map(work, list(decks)):
-            if error is not None:
-                failures.append(name)
-                continue
-            for figure, value in figures.items():
-                print(f"{name}_{figure} = {value:.6g}")
-    if failures:
-        raise SystemExit(f"buffer_variants: {len(failures)} of {len(decks)} runs failed: {', '.join(failures)}")
+        def call(core, name=name, deck_text=deck_text):
+            return reference_crossings.run(arguments.condition, deck_text, folder / name / "run", core)
 
+        jobs[f"variant {name} at {arguments.condition}"] = (name, call)
+    reference_crossings.run_all(jobs, cores, "buffer_variants")
 
 if __name__ == "__main__":
     main()

@@ -145,6 +145,33 @@ def post_options(name, bench, fits_path=FITS):
     return options
 
 
+def run_all(jobs, cores, tool):
+    """Run every job, one at a time on each core, print its figures under its prefix, and exit if any fails
+
+    jobs maps a label to the prefix of its figures and a callable that takes
+    a core and returns the figures.
+    """
+    def work(label):
+        prefix, call = jobs[label]
+        progress(f"running {label}")
+        try:
+            return label, prefix, call(cores.core()), None
+        except (ValueError, RuntimeError) as error:
+            progress(f"FAILED {label}: {error}")
+            return label, prefix, None, str(error)
+
+    failures = []
+    with ThreadPoolExecutor(max_workers=len(cores.cores)) as pool:
+        for label, prefix, figures, error in pool.map(work, list(jobs)):
+            if error is not None:
+                failures.append(label)
+                continue
+            for figure, value in figures.items():
+                print(f"{prefix}_{figure} = {value:.6g}")
+    if failures:
+        raise SystemExit(f"{tool}: {len(failures)} of {len(jobs)} runs failed: {'; '.join(failures)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the reference and loop benches and their post script at conditions outside the sign-off corners.")
     parser.add_argument("--conditions", default=",".join(DEFAULT_CONDITIONS),
@@ -169,28 +196,16 @@ def main(argv=None):
     cores = Cores(arguments.cores.split(","))
 
     # Run them, one ngspice run per core at a time
-    def work(key):
-        name, bench = key
+    jobs = {}
+    for (name, bench), (deck_text, options) in decks.items():
         case = condition(name)
-        progress(f"running {bench} at {name}: section {case.section}, {case.supply_v:g} V, {case.temp_c:g} C")
-        deck_text, options = decks[key]
-        try:
-            return key, run(name, deck_text, folder / name / bench, cores.core(), options), None
-        except (ValueError, RuntimeError) as error:
-            progress(f"FAILED {bench} at {name}: {error}")
-            return key, None, str(error)
+        label = f"{bench} at {name}: section {case.section}, {case.supply_v:g} V, {case.temp_c:g} C"
 
-    failures = []
-    with ThreadPoolExecutor(max_workers=len(cores.cores)) as pool:
-        for (name, bench), figures, error in pool.map(work, list(decks)):
-            if error is not None:
-                failures.append(f"{bench} at {name}")
-                continue
-            for figure, value in figures.items():
-                print(f"{name}_{figure} = {value:.6g}")
-    if failures:
-        raise SystemExit(f"reference_crossings: {len(failures)} of {len(decks)} runs failed: {', '.join(failures)}")
+        def call(core, name=name, bench=bench, deck_text=deck_text, options=options):
+            return run(name, deck_text, folder / name / bench, core, options)
 
+        jobs[label] = (name, call)
+    run_all(jobs, cores, "reference_crossings")
 
 if __name__ == "__main__":
     main()

@@ -486,6 +486,60 @@ The bank costs 16 to 19 uA, three to four times the plan's estimate, because a s
 
 The bank's 142 units with their ring and switches take 0.0064 mm2, against the plan's 0.002 mm2. The review's estimate of 31 units counted a source cell's charge per unit as a sink's, while a source gives a quarter of it per unit of MIM (design review, finding 24). With 150 pF the front end comes to 0.0552 mm2 against the 0.05 mm2 area row, a stretch row. 100 pF would give 0.0507 mm2 and lose the margin to a 25% higher R.
 
+The reference buffer cell
+-------------------------
+
+The cell ``reference_buffer`` draws the chosen ``fvf_mirror`` with kit devices only. The probe's ideal bias current and the ideal servo on the follower's gate give way to a beta multiplier, a pfet copy of its current into the nfet mirror's reference, and a replica stack that sets VG. The core keeps the probe's sizes, except the pfet mirror that feeds the follower's drain. Its ratio is 8 rather than the deck's 14, which leaves more of the sink's current in the push device, where it lowers the output impedance. The README, section The reference buffer, describes the cell and gives the bench's figures at the three corners.
+
+Second simulation at tt
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each figure of the reference bench at tt is compared below with the buffer probe of the same design, or with a hand calculation where the probe has no such figure. The extracted figures come from ``signoff run signoff/frontend.toml -v``, the schematic figures from ``python benches/studies/reference_crossings.py --schematic --conditions tt``, and the small-signal figures of the hand calculations from an operating point of the schematic at tt.
+
+=============================  ==========  ===========  ===================================================  =======
+Figure                         Extracted   Schematic    Probe or hand calculation                            Ratio
+=============================  ==========  ===========  ===================================================  =======
+VR_P, V                        0.5558      0.5558       0.55, the probe's servo                              1.010
+Supply, uA                     141.0       141.0        147.06, probe; 143.8 by hand, 28 times the           0.959
+                                                        reference's 4.69 uA and 12.5 uA of bias
+Impedance at 1 MHz, ohm        23.06       23.05        21.50, the probe's R_s; 24.5 by hand,                1.073
+                                                        1 / (gm_f R_d G) with 0.703 mS, 45.0 kohm, 1.29 mS
+Impedance at 100 MHz, ohm      32.41       25.53        24.79, the probe's fit                               1.307
+Overshoot into 100 pF, %       22.06       2.72         2.8, a second-order loop at the probe's 67.7 deg     7.9
+Start-up, ns                   5322        5196         4470 by hand, 3.4 pF on VG charged to 1.37 V         1.19
+                                                        by 1.04 uA
+Phase margin into 100 pF, deg  none        71.2         67.7, probe                                          1.05
+=============================  ==========  ===========  ===================================================  =======
+
+The ratio is that of the extracted figure, or of the schematic's where the extracted cell has none, to the probe's or the hand figure. The schematic agrees with the probe within 7% in every figure that the probe has, and with the hand calculations within 19%, which would catch a factor of 2 or a swapped sense. The extracted cell departs from it in the two figures that the follower's drain sets. Its 13.8 fF of wiring raise the impedance at 100 MHz by 27% over the schematic, and the overshoot from 2.7 to 22%, which belongs to about 46 deg in a second-order loop. Without that wiring the extracted cell gives 1.071 times the probe's impedance and 7.1% overshoot (``buffer_variants.py``, variant ``without_drain_wiring``). The study's limits already named this wiring as the probe's weak point. The design review gives it as finding B3, and ``doc/attempts/`` records the three attempts to win the impedance back.
+
+Mismatch
+~~~~~~~~
+
+Over 40 samples at tt, VR_P spreads with a sigma of 17.7 mV and the buffer's current with 23 uA (``signoff run``, bench ``reference_mismatch``). In a scratch run of ``signoff sim signoff/frontend.toml reference reference_loop reference_mismatch`` with the table changed, a replica stack scaled by four, with four times the replica's current through a quarter of the level shift, kept VR_P at its corners and brought its sigma to 13.3 mV on the extracted cell, within 0.5 to 0.6 V at three sigma. The replica's lower impedance then sped VG's recovery into the window of the load step, and the overshoot rose to 25.1% at tt and 27.0% at ff_cold, past the row's 25%. That change was not kept, and the mismatch row stays a printed miss (design review, finding B5).
+
+The plan's crossings
+~~~~~~~~~~~~~~~~~~~~
+
+``python benches/studies/reference_crossings.py --conditions tt,ss_cold,ff_hot,ss_passives_low,ff_passives_high,ff_cold_vr_p_low,ss_hot_vr_p_high`` ran the reference bench on the extracted cell and the loop bench on the schematic at the plan's crossings, with the corner library of this study and signoff's start-up file. At tt it gives the sign-off run's figures to the last digit. The cell sets VR_P itself, so the two conditions that the compensation study ran at VR_P 0.5 and 0.6 V are the corners ff_cold and ss_hot again, and only their ratios differ, because they take the probe's fits at those conditions. The probe has no fit at ss_cold, so that row has no ratios.
+
+================  =======  ==========  ============  ============  ==============  ===========  ============  ============  ===========
+Condition         VR_P, V  Supply, uA  Supply ratio  Z 1 MHz, ohm  Z 100 MHz, ohm  Z 100 ratio  Overshoot, %  Start-up, ns  Margin, deg
+================  =======  ==========  ============  ============  ==============  ===========  ============  ============  ===========
+ss_cold           0.6027   102.5       none          458.1         447.1           none         0.0           11120         102.1
+ff_hot            0.4667   190.8       1.333         27.77         35.85           0.920        9.06          4075          77.3
+ss_passives_low   0.5629   209.2       1.368         26.32         33.75           0.959        8.75          4178          76.6
+ff_passives_high  0.5504   103.8       0.745         25.58         38.03           1.842        23.30         6458          70.7
+ff_cold_vr_p_low  0.5647   143.8       1.040         19.12         24.98           1.236        23.63         5097          70.4
+ss_hot_vr_p_high  0.5434   150.9       0.981         29.64         43.80           1.101        15.52         5241          73.9
+================  =======  ==========  ============  ============  ==============  ===========  ============  ============  ===========
+
+Two crossings fail rows that hold at the corners, and the current spreads far wider than at the corners. All three findings stay listed in ``signoff/pending`` rather than mended. The impedance ratio, a stretch row that misses at every corner, reaches 1.84 with fast fets, high passives, 1.98 V and -40 C, where the buffer's current is least.
+
+* At ss, 1.62 V and -40 C the follower's drain sits 0.03 V above VR_P in a scratch run of the schematic's operating point, so the loop has no gain. The impedance reads 458 ohm, VR_P 0.6027 V, just past 0.6 V, and the start-up 11.1 us, past 10 us. The buffer probe starved there too (design review, finding C2).
+* At ff, 1.62 V and 125 C VR_P falls to 0.467 V. In scratch runs of the schematic's operating point, the level diode's VGS falls by 67 mV against tt, and the follower's VGS exceeds the replica's by 105 mV against 79 mV at tt, so the replica does not track the follower across both. In the same scratch runs, a replica of 0.5 um length, or a larger level shift with a wider replica, held the six conditions where the loop works inside 0.5 to 0.6 V, at 0.513 to 0.595 V for the first. Each did so only with VR_P near 0.59 V at tt, where the mismatch alone, 17.7 mV at one sigma, would carry it past 0.6 V, so the cell keeps VR_P centred at the corners and lists the crossing.
+* The beta multiplier's current rises with temperature and falls with the resistor's corner, so the buffer draws 103.8 to 209.2 uA over the crossings, 1.37 times the probe's at ss with low passives and 125 C. No row holds the buffer's current at a crossing, and the front end's current row will carry it.
+
 Limits of this study
 --------------------
 
@@ -523,6 +577,9 @@ benches/studies/buffer_fits.toml                  buffer fits at every condition
 benches/studies/gate_charge.toml                  gate charges and the MIM unit, from ``gate_charge.py``
 benches/studies/top_parasitic.toml                the extracted array's top-plate parasitic, from
                                                   ``python -m vibrix.sizing.compensation --parasitics-from``
+benches/studies/reference_crossings.py            the reference and loop benches of the cell at any condition
+benches/studies/buffer_variants.py                the reference bench on the extracted cell with fingers added
+                                                  or the drain's wiring dropped
 ================================================= ============================================================
 
 Each probe's tests sit in ``tests/`` under the probe's name, and they run in ``make test``.

@@ -2,7 +2,7 @@
 
 vibrix is a Python package that draws SKY130 layout primitives with gdstk, and the differential SAR front end that is built from them: the sampling switches, the charge-redistribution DAC with its switch drivers, and the reference buffer of a 10-bit converter at 20 MS/s and 1.8 V. The DAC uses bitwise charge averaging (BCA-SS) and double settling against VR_AD (DS-SS) as the reference paper describes them in Sections III.A and III.B. You describe a design in a Python spec, `make` turns it into layout and schematics, and `signoff run signoff/frontend.toml` judges the result against the specification in `signoff/frontend.limits.toml`.
 
-This release holds the first central cell, the capacitor array of the CDAC, with the primitives it is built from, and the linearity bench that holds the extracted array to the dnl and inl rows. It also holds the primitives that the reference buffer and the switch drivers will be built from: the res_high_po string with its taps, the interdigitated MOS pair and the current mirror, each with a bench of its own, and a mosaic cell that abuts every primitive with every other. The sampling switch, the drivers, the reference buffer and the other benches come later and stand in `signoff/pending`.
+This release holds two cells of the front end: the capacitor array of the CDAC, with the linearity bench that holds the extracted array to the dnl and inl rows, and the VR_P reference buffer with its own bias, with the reference bench that runs on the extracted buffer and string. It also holds the primitives that they and the switch drivers are built from: the res_high_po string with its taps, the interdigitated MOS pair and the current mirror, each with a bench of its own, and a mosaic cell that abuts every primitive with every other. The sampling switch, the drivers, the compensation bank, the decoupling and the other benches come later and stand in `signoff/pending`.
 
 ## Getting started
 
@@ -127,13 +127,59 @@ The study VR_P charge compensation, in `doc/studies/reference_architecture.rst`,
 
 | Part | Choice | Figure |
 |---|---|---|
-| VR_P buffer | `fvf_mirror`, 171 uA with its bias | |
+| VR_P buffer | `fvf_mirror`, 147.1 uA with its bias at tt | |
 | VR_P decoupling | 150 pF | |
 | Reference string | 44 kohm, four times the plan's | 12.5 uA at tt |
 | Bank | slots 1 to 5, 22 sink and 60 source cells, 142 units of 3.0 um | |
-| References together, bookkeeping | | 0.066, 0.085 and 0.053 LSB at tt, ss_hot and ff_cold |
-| References together, bank probe | | 0.066, 0.087 and 0.053 LSB |
-| Supply current, booked from above | | 265.1 uA at ff_cold |
+| References together, bookkeeping | | 0.067, 0.088 and 0.054 LSB at tt, ss_hot and ff_cold |
+| References together, bank probe | | 0.067, 0.091 and 0.054 LSB |
+| Supply current, booked from above | | 240.0 uA at ss_hot |
+
+## The reference buffer
+
+`reference_buffer` is the VR_P buffer that the compensation study chose, `fvf_mirror`, with its own bias. A flipped follower holds VR_P one VGS below its gate VG. Its drain drives a pfet, whose current a 1:12 nfet mirror pushes into VR_P, and an nfet mirror sinks 28 times its reference current from VR_P. A beta multiplier with a res_high_po degeneration of about 86 kohm gives about 1 uA in each branch at tt. A pfet copy of 4.5 times that current feeds the nfet mirror's reference, and a pfet mirror feeds the follower's drain with about 37 uA. A replica stack from VSS sets VG: an nfet diode, a res_high_po level shift and an nfet diode whose source sits near VR_P, as the follower's does. A single nfet starts the beta multiplier from its zero-current state and stays off once the branches carry current. MOS capacitors hold VG and the pfet bias. Every device is an nfet_01v8, a pfet_01v8 or a res_high_po unit, and the device table `REFERENCE_BUFFER` in `vibrix/spec.py` gives every size.
+
+`vibrix.layout.buffer.reference_buffer` draws each row, capacitor and resistor of the table as a block in its own guard ring. Every MOS row has a dummy finger at each end, and the rows of two or more devices are common-centroid. The blocks stand in two stacks beside a channel of met3 trunks, one trunk for each net on each side. The blocks of the follower's drain come first and share one side, so that this net has one short trunk, because its capacitance sets the buffer's impedance at 100 MHz. `vibrix.netlists` writes the schematic from the same table, and a second view, `reference_buffer_loop`, with the loop broken at the follower's drain.
+
+| Port | Layer | Meaning |
+|---|---|---|
+| VDD | met3 | supply, 1.62 to 1.98 V |
+| VSS | met3 | ground and the substrate guard rings |
+| VR_P | met3 | the reference, 0.55 V nominal |
+
+### The reference bench
+
+`benches/reference.sp` loads the extracted buffer with four extracted `res_string_ref` cells in series, the 44 kohm string of the spec, and `benches/reference_figures.py` reads its tables. The two ratios compare with the compensation study's buffer probe of the same candidate and string at the same corner, whose current and impedance the bank was sized with.
+
+| Figure | Method |
+|---|---|
+| vr_p_v | operating point |
+| supply_ua | VDD current of the buffer with its bias, string excluded |
+| z_1mhz_ohm, z_100mhz_ohm | AC output impedance with no decoupling |
+| overshoot_pct | overshoot of VR_P after a 10 uA load step, into 100 pF and into 500 pF, the larger |
+| startup_ns | time for VR_P to stay within 1% of its final value after VDD ramps from 0 in 1 us, 150 pF on VR_P |
+| supply_ratio, z_100mhz_ratio | supply_ua and z_100mhz_ohm over the probe's |
+
+`benches/reference_loop.sp` breaks the loop of the schematic view at the follower's drain and gives the phase margin into 100 to 500 pF, because the extracted netlist has no port there. `benches/reference_mismatch.sp` gives VR_P and the supply current at the operating point over 40 mismatch samples at tt.
+
+The table gives the figures of `signoff run signoff/frontend.toml -v` on this release, read from the post script's output of each corner.
+
+| Figure | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| VR_P, V | 0.5558 | 0.5434 | 0.5647 | 0.5 to 0.6 |
+| Supply, uA | 141.0 | 150.9 | 143.8 | |
+| Supply over the probe's | 0.959 | 0.987 | 1.032 | 1.10 at most |
+| Impedance at 1 MHz, ohm | 23.06 | 29.64 | 19.12 | |
+| Impedance at 100 MHz, ohm | 32.41 | 43.80 | 24.98 | |
+| Impedance at 100 MHz over the probe's | 1.307 | 1.213 | 1.240 | 1.10 at most, stretch |
+| Overshoot into 100 pF, % | 22.06 | 15.52 | 23.63 | |
+| Overshoot into 500 pF, % | 0.99 | 0.38 | 1.33 | |
+| Start-up, ns | 5322 | 5241 | 5097 | 10000 at most |
+| Phase margin, schematic, deg | 71.2 | 73.9 | 70.4 | 45 at least, stretch |
+
+Over 40 mismatch samples at tt, VR_P has a sigma of 17.7 mV and reaches 0.5003 and 0.6066 V at mean minus and plus three sigma, so the stretch row `reference_vr_p_mismatch` prints a miss of its 0.6 V. The buffer's current spreads from 99 to 196 uA over the same samples, a sigma of 23 uA. These come from the same sign-off run.
+
+The impedance row is out of reach for this buffer and is printed as a stretch row. The probe had no wiring, and the 13.8 fF of wiring on the drawn follower's drain raise the impedance at 100 MHz by about a quarter. The three attempts to win it back are recorded in `doc/attempts/`, and the design review gives the finding (B3). The reference architecture study compares each figure at tt with the probe and with a hand calculation, and gives the bench at the plan's crossings, run with `benches/studies/reference_crossings.py`.
 
 ## Own layout rules
 
@@ -258,4 +304,4 @@ The goals come from the plan's reference buffer. The gain stage's offset moves V
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ holds inputs written here and tests/faults/ the planted faults |
 | benches/ | ngspice decks: the primitives' benches, and studies and scratch benches outside sign-off |
-| doc/ | the sizing report, the design review, CI times and studies |
+| doc/ | the sizing report, the design review, CI times, studies, and the records of attempts at rows out of reach |
