@@ -24,7 +24,7 @@ Whole test step                          428             885
 Whole run                                459             922
 =======================================  ==============  ============
 
-DRC, LVS and extraction cover eleven cells, among them the string, the four MOS test cells, ``reference_buffer`` and ``abutment_mosaic``, whose places now hold 7230 devices with the buffer's copies, the most of any cell. The specification rows hold the linearity bench, the two benches of the primitives, and the reference, loop and mismatch benches of the buffer. The faults take long because each one copies the project and builds it again, and ``msb_off_centroid`` also extracts the array and runs the linearity bench at every corner and sample.
+DRC, LVS and extraction cover eleven cells, among them the string, the four MOS test cells, ``reference_buffer`` and ``abutment_mosaic``, whose places held 7230 devices with the buffer's copies in that run, the most of any cell. The specification rows hold the linearity bench, the two benches of the primitives, and the reference, loop and mismatch benches of the buffer. The faults take long because each one copies the project and builds it again, and ``msb_off_centroid`` also extracts the array and runs the linearity bench at every corner and sample.
 
 This release adds the reference buffer to the layouts, the mosaic and the benches. The mosaic's copies of the buffer make DRC, LVS and extraction three to four times slower, and the reference bench's load step and start-up transients add most of the time of the specification rows. The whole run takes 15 minutes of the 60. The run was made once and not repeated on 8 cores.
 

@@ -356,20 +356,20 @@ These rows come from the reference buffer cell, whose benches compare it with th
    * - B3
      - The buffer probe carried no wiring, and the drawn buffer's bare impedance at 100 MHz came out 1.40 times the probe's at tt, with 25.6% overshoot into 100 pF. The follower's drain held 17.4 fF of wiring, and every femtofarad there adds about 0.6 ohm at 100 MHz. At ss_hot the extracted cell's impedance at 1 and 100 MHz fits 29.6 ohm in series with 51 nH, against the 31.4 ohm and 28.3 nH in the spec's ``[buffer]``, beyond the 25% on L that row C1 allows.
      - serious
-     - The placement keeps the blocks of the loop net on one side with a short trunk, which cut the drain's wiring to 13.8 fF and brought the overshoot to 15.5 to 23.6%. The impedance stays 1.21 to 1.31 times the probe's, out of reach after three recorded attempts (``doc/attempts``), so the row ``reference_impedance`` is printed as a stretch row. The settling bench on the extracted block must carry the buffer as drawn.
+     - The placement keeps the blocks of the loop net on one side with a short trunk, which cut the drain's wiring to 13.8 fF and brought the overshoot to 15.3 to 23.6%. The impedance stays 1.22 to 1.31 times the probe's, out of reach after three recorded attempts (``doc/attempts``), so the row ``reference_impedance`` is printed as a stretch row. The settling bench on the extracted block must carry the buffer as drawn.
      - The reference bench at three corners in the full sign-off run; ``benches/studies/buffer_variants.py``; later the settling bench (``frontend:spec:settling``).
    * - B4
-     - The phase margin comes from the schematic with the loop broken at the follower's drain, because the extracted netlist has no port there. It gives 70.4 deg or more, while the extracted cell's 22.1% overshoot into 100 pF at tt belongs to about 46 deg in a second-order loop.
+     - The phase margin comes from the schematic with the loop broken at the follower's drain, because the extracted netlist has no port there. It gives 70.5 deg or more, while the extracted cell's 21.9% overshoot into 100 pF at tt belongs to about 46 deg in a second-order loop.
      - moderate
      - The overshoot row on the extracted cell holds the loop's stability, and the phase margin is printed beside it as a stretch row.
      - The rows ``reference_overshoot`` and ``reference_phase_margin`` in the full sign-off run.
    * - B5
-     - Over 40 mismatch samples at tt, VR_P spreads with a sigma of 17.7 mV and reaches 0.607 V at mean plus three sigma, and the buffer's current spreads with a sigma of 23 uA, from 99 to 196 uA. The bias runs on fingers of 0.5 um width, the replica has 0.25 um2 of gate, and the beta multiplier's diode and its degenerated device sit in separate rows.
+     - Over 40 mismatch samples at tt, the first replica stack, 1 uA through a replica of 0.25 um2 of gate, spread VR_P with a sigma of 17.7 mV and took it to 0.607 V at mean plus three sigma. The buffer's current spread with a sigma of 23 uA, from 99 to 196 uA. The bias runs on fingers of 0.5 um width, and the beta multiplier's diode and its degenerated device sit in separate rows.
      - moderate
-     - None kept. A replica stack scaled by four, with four times the replica's current, brought the sigma to 13.3 mV and VR_P inside 0.5 to 0.6 V at three sigma, but its faster VG raised the overshoot past 25% at tt and ff_cold. VR_P sets the full scale, not the linearity, so the row is printed only. The current's spread reaches the front end's current row, which the current bench must hold over mismatch.
+     - The replica stack has four times the devices and the current, with a quarter of the level shift, and a gate filter of about 100 kohm between the replica and VG, without which the faster VG raised the overshoot past 25% at tt and ff_cold. VR_P's sigma is now 13.5 mV, 0.513 to 0.594 V at three sigma. The current's sigma of 19.6 uA, 107 to 189 uA over the samples, stays, and the front end's current row must hold it.
      - The stretch row ``reference_vr_p_mismatch`` in the full sign-off run; the section The reference buffer cell of the reference architecture study; later the current bench (``frontend:spec:supply_current``).
    * - B6
-     - At the plan's crossings the drawn buffer fails rows that hold at the corners. At ss, 1.62 V and -40 C the loop has no gain (458 ohm at 1 MHz), VR_P reaches 0.6027 V and the start-up 11.1 us. At ff, 1.62 V and 125 C VR_P falls to 0.467 V. The beta multiplier's current makes the buffer draw 103.8 to 209.2 uA over the crossings.
+     - At the plan's crossings the drawn buffer fails rows that hold at the corners. At ss, 1.62 V and -40 C the loop has no gain (466 ohm at 1 MHz) and VR_P reaches 0.6031 V. At ff, 1.62 V and 125 C VR_P falls to 0.469 V. The beta multiplier's current makes the buffer draw 106.1 to 213.7 uA over the crossings.
      - serious
      - None yet. Replicas that held VR_P inside 0.5 to 0.6 V at every crossing where the loop works did so only at about 0.59 V at tt, where the mismatch carries it past 0.6 V, so the cell keeps VR_P centred at the corners. The slow and cold crossing needs headroom for the follower, as row C2 says.
      - ``python benches/studies/reference_crossings.py`` at the six crossings, recorded in the reference architecture study; the pending rows ``vibrix:crossing:slow_cold``, ``vibrix:crossing:fast_hot_low_supply`` and ``vibrix:crossing:passives_skewed``.

@@ -338,7 +338,7 @@ STUDY_WIDTHS = {"source": (14.0, 8.0)}
 # Blocks of the bias generator, which the deck lacks
 BIAS_ROWS = {"ptat_nfet", "degenerated", "ptat_pfet", "replica", "startup"}
 BIAS_CAPACITORS = {"gate_decoupling"}
-BIAS_RESISTORS = {"degeneration", "level_shift"}
+BIAS_RESISTORS = {"degeneration", "level_shift", "gate_filter"}
 
 
 def test_table_keeps_every_device_of_the_study_with_its_loop_closed():
@@ -382,7 +382,11 @@ def test_table_keeps_every_device_of_the_study_with_its_loop_closed():
     # Keep the deck's ports but those the bias generator now drives
     assert TABLE["ports"] == [port for port in study_ports() if port not in ("VG", "IREF")]
     driven = {device["drain"] for name in BIAS_ROWS for device in TABLE["rows"][name]["devices"].values()}
-    assert {"VG", "bias_n"} <= driven
+    assert {"replica_gate", "bias_n"} <= driven
+
+    # Reach VG from the replica's gate through the gate filter only
+    assert TABLE["resistors"]["gate_filter"]["nets"] == ["replica_gate", "VG"]
+    assert "VG" not in driven
 
 
 def test_loop_view_splits_the_follower_drain():

@@ -147,19 +147,26 @@ MOS_TEST_CELLS = {
 #   driver       6/0.15 as 4 fingers of 1.5 um
 #   capacitor    bias_decoupling, 10/10, as 4 pfet fingers of 2.5 um with source, drain and well on VDD
 # The bias generator is a beta multiplier, about 1 uA in each branch at tt:
-#   ptat nfet    ptat_diode 1/1 and level 2/1 as 2 + 4 fingers of 0.5 um, sources on VSS
+#   ptat nfet    ptat_diode 1/1 and level 8/1 as 2 + 16 fingers of 0.5 um, sources on VSS
 #   degenerated  8/1 as 16 fingers of 0.5 um, 8 times ptat_diode, source on the degeneration resistor
-#   ptat pfet    ptat_load 2/1, ptat_feed 2/1, reference_feed 9/1 and replica_feed 2/1 as 4 + 4 + 18 + 4
+#   ptat pfet    ptat_load 2/1, ptat_feed 2/1, reference_feed 9/1 and replica_feed 8/1 as 4 + 4 + 18 + 16
 #                fingers of 0.5 um. reference_feed gives the nfet mirror's reference 4.5 times the
 #                branch current, about 4.7 uA.
 #   degeneration 14 units of 0.35 by 5.25 um, about 86 kohm
-# A copy of the branch current, about 1 uA, sets VG through a stack from VSS: the nfet diode level, the
+# Four copies of the branch current, about 4 uA, set VG through a stack from VSS: the nfet diode level, the
 # level_shift resistor and the nfet diode replica, whose source sits near VR_P as the follower's does. VR_P
-# is then the level diode's VGS, which falls with temperature, plus the resistor's drop, which rises with it:
-#   replica      1/0.25 as 2 fingers of 0.5 um
-#   level_shift  2 units of 0.35 by 5.25 um, about 12 kohm
+# is then the level diode's VGS, which falls with temperature, plus the resistor's drop, which rises with it.
+# The stack has four times the devices and the current, and a quarter of the level shift, of the smallest
+# stack that gives the same VR_P, which brings VR_P's sigma over mismatch to about 13 mV:
+#   replica      4/0.25 as 8 fingers of 0.5 um
+#   level        8/1 as 16 fingers of 0.5 um, in the ptat nfet row
+#   level_shift  1 unit of 0.35 by 2.625 um, about 3.5 kohm
+#   gate_filter  16 units of 0.35 by 5.25 um, about 100 kohm, from the replica's gate to VG
 #   capacitor    gate_decoupling, 400 um2 as 5 nfet fingers of 8 by 10 um on VSS, holds VG against the
 #                follower's gate capacitance
+# The gate filter keeps VG's recovery after a load step slower than the step's own settling, since the
+# larger replica alone would recover with a time constant near 30 ns and raise the overshoot past the
+# row's 25%. It also filters the bias generator's noise from VR_P.
 # The beta multiplier also rests with no current. The nfet startup, 0.84/1 as 2 fingers of 0.42 um, then
 # feeds ptat_n from VDD while ptat_p sits near VDD. It stays off once the branches carry current, since
 # ptat_p then lies only 0.10 to 0.21 V above ptat_n.
@@ -216,7 +223,7 @@ REFERENCE_BUFFER = {
             "ends": "source", "source": "VSS",
             "devices": {
                 "ptat_diode": {"fingers": 2, "gate": "ptat_n", "drain": "ptat_n"},
-                "level": {"fingers": 4, "gate": "level", "drain": "level"},
+                "level": {"fingers": 16, "gate": "level", "drain": "level"},
             },
         },
         "degenerated": {
@@ -233,14 +240,14 @@ REFERENCE_BUFFER = {
                 "ptat_load": {"fingers": 4, "gate": "ptat_p", "drain": "ptat_p"},
                 "ptat_feed": {"fingers": 4, "gate": "ptat_p", "drain": "ptat_n"},
                 "reference_feed": {"fingers": 18, "gate": "ptat_p", "drain": "bias_n"},
-                "replica_feed": {"fingers": 4, "gate": "ptat_p", "drain": "VG"},
+                "replica_feed": {"fingers": 16, "gate": "ptat_p", "drain": "replica_gate"},
             },
         },
         "replica": {
             "device": "sky130_fd_pr__nfet_01v8", "finger_w_um": 0.5, "finger_l_um": 0.25, "dummies": 1,
             "ends": "source", "source": "replica_source",
             "devices": {
-                "replica": {"fingers": 2, "gate": "VG", "drain": "VG"},
+                "replica": {"fingers": 8, "gate": "replica_gate", "drain": "replica_gate"},
             },
         },
         "startup": {
@@ -263,7 +270,8 @@ REFERENCE_BUFFER = {
     },
     "resistors": {
         "degeneration": {"width_um": 0.35, "length_um": 5.25, "units": 14, "nets": ["degeneration", "VSS"]},
-        "level_shift": {"width_um": 0.35, "length_um": 5.25, "units": 2, "nets": ["replica_source", "level"]},
+        "level_shift": {"width_um": 0.35, "length_um": 2.625, "units": 1, "nets": ["replica_source", "level"]},
+        "gate_filter": {"width_um": 0.35, "length_um": 5.25, "units": 16, "nets": ["replica_gate", "VG"]},
     },
 }
 

@@ -16,13 +16,13 @@ The placement now stacks every block whose exits carry the table's loop net firs
 Result
 ------
 
-The runs are ``signoff sim signoff/frontend.toml reference --corner C`` at each corner on the new layout.
+The runs are ``signoff sim signoff/frontend.toml reference --corner C`` at each corner on the new layout, with the cell's final bias.
 
 =========  ==================  ==============  ==================
 Corner     Impedance ratio     Overshoot, %    Drain wiring, fF
 =========  ==================  ==============  ==================
-tt         1.307               22.1            13.8
-ss_hot     1.213               15.5            13.8
+tt         1.307               21.9            13.8
+ss_hot     1.215               15.3            13.8
 ff_cold    1.240               23.6            13.8
 =========  ==================  ==============  ==================
 

@@ -12,13 +12,13 @@ What was run
 Variant                    Impedance ratio     z at 1 MHz,     Overshoot, %    Supply ratio
                                                ohm
 =========================  ==================  ==============  ==============  ==================
-drawn                      1.307               23.06           22.1            0.959
-follower_up                1.404               27.53           9.1             0.956
-sink_up                    1.145               20.37           25.9            1.083
-follower_and_sink_up       1.194               23.67           12.0            1.081
+drawn                      1.307               23.09           21.9            0.980
+follower_up                1.404               27.55           9.0             0.977
+sink_up                    1.146               20.40           25.7            1.104
+follower_and_sink_up       1.194               23.70           11.9            1.102
 =========================  ==================  ==============  ==============  ==================
 
 Result
 ------
 
-Current taken from the push device and given to the follower makes the loop steadier but raises the impedance, because G falls with the push current. More sink current helps most, but even ``sink_up`` misses 1.10 at tt, overshoots 25%, and at ff_cold, where the cell already draws 1.032 times the probe's current, its 16 more fingers would cross the supply row. No split of the current that the supply row allows reaches 1.10.
+Current taken from the push device and given to the follower makes the loop steadier but raises the impedance, because G falls with the push current. More sink current helps most, but even ``sink_up`` misses 1.10 at tt, overshoots 25%, and its 16 more fingers cross the supply row already at tt, where the cell draws the least against the probe. No split of the current that the supply row allows reaches 1.10.

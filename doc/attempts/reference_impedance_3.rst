@@ -12,11 +12,11 @@ What was run
 Variant                    Impedance ratio     z at 1 MHz,     Overshoot, %
                                                ohm
 =========================  ==================  ==============  ==============
-drawn                      1.307               23.06           22.1
-push_ratio_18              1.284               21.63           31.9
-push_ratio_6               1.438               26.02           13.5
-driver_double              1.323               21.32           33.2
-without_drain_wiring       1.071               22.95           7.1
+drawn                      1.307               23.09           21.9
+push_ratio_18              1.284               21.65           31.8
+push_ratio_6               1.439               26.06           13.3
+driver_double              1.323               21.34           33.1
+without_drain_wiring       1.071               22.98           7.0
 =========================  ==================  ==============  ==============
 
 Result

@@ -496,27 +496,26 @@ Second simulation at tt
 
 Each figure of the reference bench at tt is compared below with the buffer probe of the same design, or with a hand calculation where the probe has no such figure. The extracted figures come from ``signoff run signoff/frontend.toml -v``, the schematic figures from ``python benches/studies/reference_crossings.py --schematic --conditions tt``, and the small-signal figures of the hand calculations from an operating point of the schematic at tt.
 
-=============================  ==========  ===========  ===================================================  =======
-Figure                         Extracted   Schematic    Probe or hand calculation                            Ratio
-=============================  ==========  ===========  ===================================================  =======
-VR_P, V                        0.5558      0.5558       0.55, the probe's servo                              1.010
-Supply, uA                     141.0       141.0        147.06, probe; 143.8 by hand, 28 times the           0.959
-                                                        reference's 4.69 uA and 12.5 uA of bias
-Impedance at 1 MHz, ohm        23.06       23.05        21.50, the probe's R_s; 24.5 by hand,                1.073
-                                                        1 / (gm_f R_d G) with 0.703 mS, 45.0 kohm, 1.29 mS
-Impedance at 100 MHz, ohm      32.41       25.53        24.79, the probe's fit                               1.307
-Overshoot into 100 pF, %       22.06       2.72         2.8, a second-order loop at the probe's 67.7 deg     7.9
-Start-up, ns                   5322        5196         4470 by hand, 3.4 pF on VG charged to 1.37 V         1.19
-                                                        by 1.04 uA
-Phase margin into 100 pF, deg  none        71.2         67.7, probe                                          1.05
-=============================  ==========  ===========  ===================================================  =======
+=============================  =========  =========  ==================================================  =====
+Figure                         Extracted  Schematic  Probe or hand calculation                           Ratio
+=============================  =========  =========  ==================================================  =====
+VR_P, V                        0.5576     0.5576     0.55, the probe's servo                             1.014
+Supply, uA                     144.1      144.1      147.06, probe; 147.0 by hand, 28 times the          0.980
+                                                     reference's 4.69 uA and 15.7 uA of bias
+Impedance at 1 MHz, ohm        23.09      23.08      21.50, the probe's R_s; 24.5 by hand,               1.074
+                                                     1 / (gm_f R_d G) with 0.703 mS, 45.0 kohm, 1.29 mS
+Impedance at 100 MHz, ohm      32.41      25.54      24.79, the probe's fit                              1.307
+Overshoot into 100 pF, %       21.93      2.64       2.8, a second-order loop at the probe's 67.7 deg    7.8
+Start-up, ns                   3425       3332       3160 by hand, see below                             1.08
+Phase margin into 100 pF, deg  none       71.2       67.7, probe                                         1.05
+=============================  =========  =========  ==================================================  =====
 
-The ratio is that of the extracted figure, or of the schematic's where the extracted cell has none, to the probe's or the hand figure. The schematic agrees with the probe within 7% in every figure that the probe has, and with the hand calculations within 19%, which would catch a factor of 2 or a swapped sense. The extracted cell departs from it in the two figures that the follower's drain sets. Its 13.8 fF of wiring raise the impedance at 100 MHz by 27% over the schematic, and the overshoot from 2.7 to 22%, which belongs to about 46 deg in a second-order loop. Without that wiring the extracted cell gives 1.071 times the probe's impedance and 7.1% overshoot (``buffer_variants.py``, variant ``without_drain_wiring``). The study's limits already named this wiring as the probe's weak point. The design review gives it as finding B3, and ``doc/attempts/`` records the three attempts to win the impedance back.
+The ratio is that of the extracted figure, or of the schematic's where the extracted cell has none, to the probe's or the hand figure. The start-up by hand waits for the supply to pass 1.4 V, the beta multiplier's nfet and pfet VGS together, at 0.78 us. The replica's 4.16 uA then charge the 3.4 pF on VG for 0.78 us, until the gate filter's 100 kohm carries all of it, and VG settles to within 1% with a time constant of 0.37 us in 1.6 us more. The schematic agrees with the probe within 7% in every figure that the probe has, and with the hand calculations within 19%, which would catch a factor of 2 or a swapped sense. The extracted cell departs from it in the two figures that the follower's drain sets. Its 13.8 fF of wiring raise the impedance at 100 MHz by 27% over the schematic, and the overshoot from 2.6 to 22%, which belongs to about 46 deg in a second-order loop. Without that wiring the extracted cell gives 1.071 times the probe's impedance and 7.0% overshoot (``buffer_variants.py``, variant ``without_drain_wiring``). The study's limits already named this wiring as the probe's weak point. The design review gives it as finding B3, and ``doc/attempts/`` records the three attempts to win the impedance back.
 
 Mismatch
 ~~~~~~~~
 
-Over 40 samples at tt, VR_P spreads with a sigma of 17.7 mV and the buffer's current with 23 uA (``signoff run``, bench ``reference_mismatch``). In a scratch run of ``signoff sim signoff/frontend.toml reference reference_loop reference_mismatch`` with the table changed, a replica stack scaled by four, with four times the replica's current through a quarter of the level shift, kept VR_P at its corners and brought its sigma to 13.3 mV on the extracted cell, within 0.5 to 0.6 V at three sigma. The replica's lower impedance then sped VG's recovery into the window of the load step, and the overshoot rose to 25.1% at tt and 27.0% at ff_cold, past the row's 25%. That change was not kept, and the mismatch row stays a printed miss (design review, finding B5).
+The first replica stack, with 1 uA through a replica of 0.25 um2 of gate, gave VR_P a sigma of 17.7 mV over 40 samples at tt, and 0.607 V at mean plus three sigma. The stack now has four times the devices and the current, with a quarter of the level shift, which keeps VR_P at the corners. Its lower impedance alone sped VG's recovery after the load step into the bench's 100 ns window, and in a scratch run of ``signoff sim signoff/frontend.toml reference reference_loop reference_mismatch`` the overshoot rose to 25.1% at tt and 27.0% at ff_cold. A gate filter of about 100 kohm between the replica and VG slows that recovery again, and the overshoot returns to the first stack's. The full sign-off run gives VR_P a sigma of 13.5 mV, 0.5133 to 0.5941 V at three sigma, and the buffer's current a sigma of 19.6 uA (bench ``reference_mismatch``, design review, finding B5).
 
 The plan's crossings
 ~~~~~~~~~~~~~~~~~~~~
@@ -526,19 +525,19 @@ The plan's crossings
 ================  =======  ==========  ============  ============  ==============  ===========  ============  ============  ===========
 Condition         VR_P, V  Supply, uA  Supply ratio  Z 1 MHz, ohm  Z 100 MHz, ohm  Z 100 ratio  Overshoot, %  Start-up, ns  Margin, deg
 ================  =======  ==========  ============  ============  ==============  ===========  ============  ============  ===========
-ss_cold           0.6027   102.5       none          458.1         447.1           none         0.0           11120         102.1
-ff_hot            0.4667   190.8       1.333         27.77         35.85           0.920        9.06          4075          77.3
-ss_passives_low   0.5629   209.2       1.368         26.32         33.75           0.959        8.75          4178          76.6
-ff_passives_high  0.5504   103.8       0.745         25.58         38.03           1.842        23.30         6458          70.7
-ff_cold_vr_p_low  0.5647   143.8       1.040         19.12         24.98           1.236        23.63         5097          70.4
-ss_hot_vr_p_high  0.5434   150.9       0.981         29.64         43.80           1.101        15.52         5241          73.9
+ss_cold           0.6031   104.6       none          465.8         454.1           none         0.0           6799          102.5
+ff_hot            0.4689   195.0       1.363         27.78         35.83           0.920        8.99          2953          77.3
+ss_passives_low   0.5651   213.7       1.397         26.64         34.10           0.969        8.24          2947          76.9
+ff_passives_high  0.5520   106.1       0.761         25.59         38.03           1.842        23.20         3874          70.8
+ff_cold_vr_p_low  0.5663   146.9       1.063         19.14         24.98           1.236        23.56         3183          70.5
+ss_hot_vr_p_high  0.5456   154.2       1.002         29.72         43.87           1.103        15.28         3584          73.9
 ================  =======  ==========  ============  ============  ==============  ===========  ============  ============  ===========
 
 Two crossings fail rows that hold at the corners, and the current spreads far wider than at the corners. All three findings stay listed in ``signoff/pending`` rather than mended. The impedance ratio, a stretch row that misses at every corner, reaches 1.84 with fast fets, high passives, 1.98 V and -40 C, where the buffer's current is least.
 
-* At ss, 1.62 V and -40 C the follower's drain sits 0.03 V above VR_P in a scratch run of the schematic's operating point, so the loop has no gain. The impedance reads 458 ohm, VR_P 0.6027 V, just past 0.6 V, and the start-up 11.1 us, past 10 us. The buffer probe starved there too (design review, finding C2).
-* At ff, 1.62 V and 125 C VR_P falls to 0.467 V. In scratch runs of the schematic's operating point, the level diode's VGS falls by 67 mV against tt, and the follower's VGS exceeds the replica's by 105 mV against 79 mV at tt, so the replica does not track the follower across both. In the same scratch runs, a replica of 0.5 um length, or a larger level shift with a wider replica, held the six conditions where the loop works inside 0.5 to 0.6 V, at 0.513 to 0.595 V for the first. Each did so only with VR_P near 0.59 V at tt, where the mismatch alone, 17.7 mV at one sigma, would carry it past 0.6 V, so the cell keeps VR_P centred at the corners and lists the crossing.
-* The beta multiplier's current rises with temperature and falls with the resistor's corner, so the buffer draws 103.8 to 209.2 uA over the crossings, 1.37 times the probe's at ss with low passives and 125 C. No row holds the buffer's current at a crossing, and the front end's current row will carry it.
+* At ss, 1.62 V and -40 C the follower's drain sits 0.03 V above VR_P in a scratch run of the schematic's operating point, so the loop has no gain. The impedance reads 466 ohm and VR_P 0.6031 V, just past 0.6 V. The start-up takes 6.8 us, inside 10 us, where the first replica stack took 11.1 us. The buffer probe starved there too (design review, finding C2).
+* At ff, 1.62 V and 125 C VR_P falls to 0.469 V. In scratch runs of the schematic's operating point with the first replica stack, the level diode's VGS falls by 67 mV against tt, and the follower's VGS exceeds the replica's by 105 mV against 79 mV at tt, so the replica does not track the follower across both. In the same scratch runs, a replica of 0.5 um length, or a larger level shift with a wider replica, held the six conditions where the loop works inside 0.5 to 0.6 V, at 0.513 to 0.595 V for the first. Each did so only with VR_P near 0.59 V at tt, where the mismatch alone, 13.5 mV at one sigma, would carry it past 0.6 V, so the cell keeps VR_P centred at the corners and lists the crossing.
+* The beta multiplier's current rises with temperature and falls with the resistor's corner, so the buffer draws 106.1 to 213.7 uA over the crossings, 1.40 times the probe's at ss with low passives and 125 C. No row holds the buffer's current at a crossing, and the front end's current row will carry it.
 
 Limits of this study
 --------------------

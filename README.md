@@ -137,7 +137,7 @@ The study VR_P charge compensation, in `doc/studies/reference_architecture.rst`,
 
 ## The reference buffer
 
-`reference_buffer` is the VR_P buffer that the compensation study chose, `fvf_mirror`, with its own bias. A flipped follower holds VR_P one VGS below its gate VG. Its drain drives a pfet, whose current a 1:12 nfet mirror pushes into VR_P, and an nfet mirror sinks 28 times its reference current from VR_P. A beta multiplier with a res_high_po degeneration of about 86 kohm gives about 1 uA in each branch at tt. A pfet copy of 4.5 times that current feeds the nfet mirror's reference, and a pfet mirror feeds the follower's drain with about 37 uA. A replica stack from VSS sets VG: an nfet diode, a res_high_po level shift and an nfet diode whose source sits near VR_P, as the follower's does. A single nfet starts the beta multiplier from its zero-current state and stays off once the branches carry current. MOS capacitors hold VG and the pfet bias. Every device is an nfet_01v8, a pfet_01v8 or a res_high_po unit, and the device table `REFERENCE_BUFFER` in `vibrix/spec.py` gives every size.
+`reference_buffer` is the VR_P buffer that the compensation study chose, `fvf_mirror`, with its own bias. A flipped follower holds VR_P one VGS below its gate VG. Its drain drives a pfet, whose current a 1:12 nfet mirror pushes into VR_P, and an nfet mirror sinks 28 times its reference current from VR_P. A beta multiplier with a res_high_po degeneration of about 86 kohm gives about 1 uA in each branch at tt. A pfet copy of 4.5 times that current feeds the nfet mirror's reference, and a pfet mirror feeds the follower's drain with about 37 uA. A replica stack from VSS, fed with about 4 uA, sets VG through a gate filter of about 100 kohm: an nfet diode, a res_high_po level shift and an nfet diode whose source sits near VR_P, as the follower's does. A single nfet starts the beta multiplier from its zero-current state and stays off once the branches carry current. MOS capacitors hold VG and the pfet bias. Every device is an nfet_01v8, a pfet_01v8 or a res_high_po unit, and the device table `REFERENCE_BUFFER` in `vibrix/spec.py` gives every size.
 
 `vibrix.layout.buffer.reference_buffer` draws each row, capacitor and resistor of the table as a block in its own guard ring. Every MOS row has a dummy finger at each end, and the rows of two or more devices are common-centroid. The blocks stand in two stacks beside a channel of met3 trunks, one trunk for each net on each side. The blocks of the follower's drain come first and share one side, so that this net has one short trunk, because its capacitance sets the buffer's impedance at 100 MHz. `vibrix.netlists` writes the schematic from the same table, and a second view, `reference_buffer_loop`, with the loop broken at the follower's drain.
 
@@ -166,18 +166,18 @@ The table gives the figures of `signoff run signoff/frontend.toml -v` on this re
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
-| VR_P, V | 0.5558 | 0.5434 | 0.5647 | 0.5 to 0.6 |
-| Supply, uA | 141.0 | 150.9 | 143.8 | |
-| Supply over the probe's | 0.959 | 0.987 | 1.032 | 1.10 at most |
-| Impedance at 1 MHz, ohm | 23.06 | 29.64 | 19.12 | |
-| Impedance at 100 MHz, ohm | 32.41 | 43.80 | 24.98 | |
-| Impedance at 100 MHz over the probe's | 1.307 | 1.213 | 1.240 | 1.10 at most, stretch |
-| Overshoot into 100 pF, % | 22.06 | 15.52 | 23.63 | |
-| Overshoot into 500 pF, % | 0.99 | 0.38 | 1.33 | |
-| Start-up, ns | 5322 | 5241 | 5097 | 10000 at most |
-| Phase margin, schematic, deg | 71.2 | 73.9 | 70.4 | 45 at least, stretch |
+| VR_P, V | 0.5576 | 0.5456 | 0.5663 | 0.5 to 0.6 |
+| Supply, uA | 144.1 | 154.2 | 146.9 | |
+| Supply over the probe's | 0.980 | 1.008 | 1.054 | 1.10 at most |
+| Impedance at 1 MHz, ohm | 23.09 | 29.72 | 19.14 | |
+| Impedance at 100 MHz, ohm | 32.41 | 43.87 | 24.98 | |
+| Impedance at 100 MHz over the probe's | 1.307 | 1.215 | 1.240 | 1.10 at most, stretch |
+| Overshoot into 100 pF, % | 21.93 | 15.28 | 23.56 | |
+| Overshoot into 500 pF, % | 1.07 | 0.41 | 1.44 | |
+| Start-up, ns | 3425 | 3584 | 3183 | 10000 at most |
+| Phase margin, schematic, deg | 71.2 | 73.9 | 70.5 | 45 at least, stretch |
 
-Over 40 mismatch samples at tt, VR_P has a sigma of 17.7 mV and reaches 0.5003 and 0.6066 V at mean minus and plus three sigma, so the stretch row `reference_vr_p_mismatch` prints a miss of its 0.6 V. The buffer's current spreads from 99 to 196 uA over the same samples, a sigma of 23 uA. These come from the same sign-off run.
+Over 40 mismatch samples at tt, VR_P has a sigma of 13.5 mV and reaches 0.5133 and 0.5941 V at mean minus and plus three sigma, inside the 0.5 to 0.6 V of the stretch row `reference_vr_p_mismatch`. The buffer's current spreads from 107 to 189 uA over the same samples, a sigma of 19.6 uA. These come from the same sign-off run.
 
 The impedance row is out of reach for this buffer and is printed as a stretch row. The probe had no wiring, and the 13.8 fF of wiring on the drawn follower's drain raise the impedance at 100 MHz by about a quarter. The three attempts to win it back are recorded in `doc/attempts/`, and the design review gives the finding (B3). The reference architecture study compares each figure at tt with the probe and with a hand calculation, and gives the bench at the plan's crossings, run with `benches/studies/reference_crossings.py`.
 
@@ -202,8 +202,8 @@ The figures below come from `signoff run signoff/frontend.toml -v` on the defaul
 | mos_pair_pfet | clean | 18 devices, 6 ports match | 519 | 102.4 |
 | mos_mirror_nfet | clean | 10 devices, 3 ports match | 215 | 13.2 |
 | mos_mirror_pfet | clean | 6 devices, 3 ports match | 183 | 27.4 |
-| reference_buffer | clean | 271 devices, 3 ports match | 12187 | 414.8 |
-| abutment_mosaic | clean | 7230 devices, 749 ports match | | |
+| reference_buffer | clean | 318 devices, 3 ports match | 13723 | 476.7 |
+| abutment_mosaic | clean | 8076 devices, 749 ports match | | |
 
 The pair's dummies share a drain contact with A, so its schematic holds them as off devices from DA to the rail. The mirrors' dummies have every terminal on the rail, so LVS drops them. The mosaic's area is the bounding box of a row and a column and means nothing, so the table leaves it out.
 
