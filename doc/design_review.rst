@@ -356,7 +356,7 @@ These rows come from the reference buffer cell, whose benches compare it with th
    * - B3
      - The buffer probe carried no wiring, and the drawn buffer's bare impedance at 100 MHz came out 1.40 times the probe's at tt, with 25.6% overshoot into 100 pF. The follower's drain held 17.4 fF of wiring, and every femtofarad there adds about 0.6 ohm at 100 MHz. At ss_hot the extracted cell's impedance at 1 and 100 MHz fits 29.6 ohm in series with 51 nH, against the 31.4 ohm and 28.3 nH in the spec's ``[buffer]``, beyond the 25% on L that row C1 allows.
      - serious
-     - The placement keeps the blocks of the loop net on one side with a short trunk, which cut the drain's wiring to 13.8 fF and brought the overshoot to 15.3 to 23.6%. The impedance stays 1.22 to 1.31 times the probe's, out of reach after three recorded attempts (``doc/attempts``), so the row ``reference_impedance`` is printed as a stretch row. The settling bench on the extracted block must carry the buffer as drawn.
+     - The placement keeps the blocks of the loop net on one side with a short trunk, which cut the drain's wiring to 13.8 fF and brought the overshoot to 15.3 to 23.6%. The impedance stays 1.22 to 1.31 times the probe's, out of reach after three recorded attempts (Reference impedance, attempts 1 to 3), so the row ``reference_impedance`` is printed as a stretch row. The settling bench on the extracted block must carry the buffer as drawn.
      - The reference bench at three corners in the full sign-off run; ``benches/studies/buffer_variants.py``; later the settling bench (``frontend:spec:settling``).
    * - B4
      - The phase margin comes from the schematic with the loop broken at the follower's drain, because the extracted netlist has no port there. It gives 70.5 deg or more, while the extracted cell's 21.9% overshoot into 100 pF at tt belongs to about 46 deg in a second-order loop.

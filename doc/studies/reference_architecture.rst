@@ -489,7 +489,7 @@ The bank's 142 units with their ring and switches take 0.0064 mm2, against the p
 The reference buffer cell
 -------------------------
 
-The cell ``reference_buffer`` draws the chosen ``fvf_mirror`` with kit devices only. The probe's ideal bias current and the ideal servo on the follower's gate give way to a beta multiplier, a pfet copy of its current into the nfet mirror's reference, and a replica stack that sets VG. The core keeps the probe's sizes, except the pfet mirror that feeds the follower's drain. Its ratio is 8 rather than the deck's 14, which leaves more of the sink's current in the push device, where it lowers the output impedance. The README, section The reference buffer, describes the cell and gives the bench's figures at the three corners.
+The cell ``reference_buffer`` draws the chosen ``fvf_mirror`` with kit devices only. The probe's ideal bias current and the ideal servo on the follower's gate give way to a beta multiplier, a pfet copy of its current into the nfet mirror's reference, and a replica stack that sets VG. The core keeps the probe's sizes, except the pfet mirror that feeds the follower's drain. Its ratio is 8 rather than the deck's 14, which leaves more of the sink's current in the push device, where it lowers the output impedance. The user guide, section The reference buffer, describes the cell and gives the bench's figures at the three corners.
 
 Second simulation at tt
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -510,7 +510,7 @@ Start-up, ns                   3425       3332       3160 by hand, see below    
 Phase margin into 100 pF, deg  none       71.2       67.7, probe                                         1.05
 =============================  =========  =========  ==================================================  =====
 
-The ratio is that of the extracted figure, or of the schematic's where the extracted cell has none, to the probe's or the hand figure. The start-up by hand waits for the supply to pass 1.4 V, the beta multiplier's nfet and pfet VGS together, at 0.78 us. The replica's 4.16 uA then charge the 3.4 pF on VG for 0.78 us, until the gate filter's 100 kohm carries all of it, and VG settles to within 1% with a time constant of 0.37 us in 1.6 us more. The schematic agrees with the probe within 7% in every figure that the probe has, and with the hand calculations within 19%, which would catch a factor of 2 or a swapped sense. The extracted cell departs from it in the two figures that the follower's drain sets. Its 13.8 fF of wiring raise the impedance at 100 MHz by 27% over the schematic, and the overshoot from 2.6 to 22%, which belongs to about 46 deg in a second-order loop. Without that wiring the extracted cell gives 1.071 times the probe's impedance and 7.0% overshoot (``buffer_variants.py``, variant ``without_drain_wiring``). The study's limits already named this wiring as the probe's weak point. The design review gives it as finding B3, and ``doc/attempts/`` records the three attempts to win the impedance back.
+The ratio is that of the extracted figure, or of the schematic's where the extracted cell has none, to the probe's or the hand figure. The start-up by hand waits for the supply to pass 1.4 V, the beta multiplier's nfet and pfet VGS together, at 0.78 us. The replica's 4.16 uA then charge the 3.4 pF on VG for 0.78 us, until the gate filter's 100 kohm carries all of it, and VG settles to within 1% with a time constant of 0.37 us in 1.6 us more. The schematic agrees with the probe within 7% in every figure that the probe has, and with the hand calculations within 19%, which would catch a factor of 2 or a swapped sense. The extracted cell departs from it in the two figures that the follower's drain sets. Its 13.8 fF of wiring raise the impedance at 100 MHz by 27% over the schematic, and the overshoot from 2.6 to 22%, which belongs to about 46 deg in a second-order loop. Without that wiring the extracted cell gives 1.071 times the probe's impedance and 7.0% overshoot (``buffer_variants.py``, variant ``without_drain_wiring``). The study's limits already named this wiring as the probe's weak point. The design review gives it as finding B3, and the records Reference impedance, attempts 1 to 3, give the three attempts to win the impedance back.
 
 Mismatch
 ~~~~~~~~

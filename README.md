@@ -172,14 +172,14 @@ The table gives the figures of `signoff run signoff/frontend.toml -v` on this re
 | Impedance at 1 MHz, ohm | 23.09 | 29.72 | 19.14 | |
 | Impedance at 100 MHz, ohm | 32.41 | 43.87 | 24.98 | |
 | Impedance at 100 MHz over the probe's | 1.307 | 1.215 | 1.240 | 1.10 at most, stretch |
-| Overshoot into 100 pF, % | 21.93 | 15.28 | 23.56 | |
+| Overshoot into 100 pF, % | 21.93 | 15.28 | 23.56 | 25 at most, the larger of the two |
 | Overshoot into 500 pF, % | 1.07 | 0.41 | 1.44 | |
 | Start-up, ns | 3425 | 3584 | 3183 | 10000 at most |
 | Phase margin, schematic, deg | 71.2 | 73.9 | 70.5 | 45 at least, stretch |
 
 Over 40 mismatch samples at tt, VR_P has a sigma of 13.5 mV and reaches 0.5133 and 0.5941 V at mean minus and plus three sigma, inside the 0.5 to 0.6 V of the stretch row `reference_vr_p_mismatch`. The buffer's current spreads from 107 to 189 uA over the same samples, a sigma of 19.6 uA. These come from the same sign-off run.
 
-The impedance row is out of reach for this buffer and is printed as a stretch row. The probe had no wiring, and the 13.8 fF of wiring on the drawn follower's drain raise the impedance at 100 MHz by about a quarter. The three attempts to win it back are recorded in `doc/attempts/`, and the design review gives the finding (B3). The reference architecture study compares each figure at tt with the probe and with a hand calculation, and gives the bench at the plan's crossings, run with `benches/studies/reference_crossings.py`.
+The impedance row is out of reach for this buffer and is printed as a stretch row. The probe had no wiring, and the 13.8 fF of wiring on the drawn follower's drain raise the impedance at 100 MHz by about a quarter. The three attempts to win it back are recorded in Reference impedance, attempts 1 to 3, under `doc/attempts/`, and the design review gives the finding (B3). The reference architecture study compares each figure at tt with the probe and with a hand calculation, and gives the bench at the plan's crossings, run with `benches/studies/reference_crossings.py`.
 
 ## Own layout rules
 
