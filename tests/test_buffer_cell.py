@@ -3,7 +3,6 @@
 import copy
 import dataclasses
 import re
-import subprocess
 from collections import Counter, namedtuple
 from pathlib import Path
 
@@ -13,6 +12,8 @@ import pytest
 from vibrix import kit, netlists, rules, spec as specs
 from vibrix.layout import buffer, cells, mos
 from vibrix.layout.draw import GRID_UM, Drawing
+
+from signoff_extract import extract_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 STUDY = ROOT / "benches" / "studies" / "vrp_buffer.sp"
@@ -647,21 +648,8 @@ def test_a_table_with_resistors_and_drain_ends_matches_its_schematic(tmp_path):
     assert all(verdict.passed for verdict in verdicts)
 
     # Match it with signoff
-    config = tmp_path / "check.toml"
-    config.write_text(f"""include = "{ROOT / 'signoff' / 'frontend.limits.toml'}"
-name = "{cell}"
-[library]
-cells = ["{cell}"]
-layout = "{tmp_path}/{{cell}}.gds"
-schematic = "{tmp_path}/{{cell}}.spice"
-""")
     print(f"extracting {cell}, {len(plan.blocks)} blocks")
-    run = subprocess.run(["signoff", "extract", str(config), cell], cwd=ROOT, capture_output=True, text=True,
-                         timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
-    netlist = extracted.read_text()
-    extracted.unlink()
+    netlist = extract_cell(cell, tmp_path)
     lengths = sorted(float(value) for value in re.findall(r"res_high_po_1p41 l=(\S+)", netlist))
     print(f"extracted trim lengths {lengths}")
     assert lengths == [5.0] * 5

@@ -12,6 +12,8 @@ from vibrix import kit, netlists, rules, spec as specs
 
 from vibrix.layout import cells, resistor
 
+from signoff_extract import extract_cell
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "spec"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
@@ -299,22 +301,9 @@ def test_extracted_string_with_one_unit_longer_moves_the_ratio_as_calculated(tmp
     (tmp_path / f"{cell}.spice").write_text(text)
 
     # Extract it with signoff
-    config = tmp_path / "check.toml"
-    config.write_text(f"""include = "{ROOT / 'signoff' / 'frontend.limits.toml'}"
-name = "{cell}"
-[library]
-cells = ["{cell}"]
-layout = "{tmp_path}/{{cell}}.gds"
-schematic = "{tmp_path}/{{cell}}.spice"
-""")
     print(f"extracting {cell}")
-    run = subprocess.run(["signoff", "extract", str(config), cell], cwd=ROOT, capture_output=True, text=True,
-                         timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
     netlist = tmp_path / f"{cell}.extracted.spice"
-    netlist.write_text(extracted.read_text())
-    extracted.unlink()
+    netlist.write_text(extract_cell(cell, tmp_path))
 
     # Read the extracted lengths
     found = sorted(float(value) for value in re.findall(r"res_high_po_\w+ l=(\S+)", netlist.read_text()))

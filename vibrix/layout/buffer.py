@@ -4,9 +4,8 @@ from dataclasses import dataclass
 
 from vibrix import kit, spec as specs
 from vibrix.layout.draw import GRID_UM, Drawing, snap
-from vibrix.layout.guard import guard_ring
 from vibrix.layout.mos import EXIT_X, Exit, mos_capacitor, mos_row, rail_exit
-from vibrix.layout.resistor import GAP_UM, HEAD_UM, MCON_ENCLOSURE, NPC_ENCLOSURE, PSDM_ENCLOSURE, RPM_ENCLOSURE, _unit
+from vibrix.layout.resistor import draw_units, ring_units
 
 # Trunks on met3 in the channel between the two stacks, um
 TRUNK_WIDTH = 0.6
@@ -78,13 +77,9 @@ def resistor_block(name, width, length, units, nets, spec):
     the last from unit n - 1's free head, each on its own met2 track to the left.
     """
     drawing = Drawing(name)
-    pitch = width + GAP_UM
 
     # Draw the dummies and the units side by side
-    heads = [_unit(drawing, k * pitch, width, length) for k in range(units + 2)]
-    right = (units + 2) * pitch - GAP_UM
-    for layer, enclosure in (("rpm", RPM_ENCLOSURE), ("psdm", PSDM_ENCLOSURE), ("npc", NPC_ENCLOSURE)):
-        drawing.rect(layer, -enclosure, -HEAD_UM - enclosure, right + enclosure, length + HEAD_UM + enclosure)
+    heads = draw_units(drawing, width, [length] * (units + 2))
 
     # Join the units head to head
     for node in range(1, units):
@@ -103,20 +98,8 @@ def resistor_block(name, width, length, units, nets, spec):
         drawing.rect("met2", EXIT_X - VIA1_REACH, y - TRACK_HEIGHT / 2, x + VIA1_REACH, y + TRACK_HEIGHT / 2)
         exits.append(Exit(net, EXIT_X, snap(y), TRACK_HEIGHT))
 
-    # Mark the group and ring it
-    group = drawing.abutment_box()
-    drawing.mark("sub", group)
-    ring_width = spec["guard_ring"]["width_um"]
-    clearance = spec["guard_ring"]["clearance_um"]
-    inner = (group[0] - clearance, group[1] - clearance, group[2] + clearance, group[3] + clearance)
-    guard_ring("sub", inner, width=ring_width, net="VSS", drawing=drawing)
-
-    # Tie both heads of each dummy to the ring
-    for head in (*heads[0], *heads[-1]):
-        if head[1] < 0:
-            drawing.rect("met1", head[0], inner[1] - ring_width / 2, head[2], head[3])
-        else:
-            drawing.rect("met1", head[0], head[1], head[2], inner[3] + ring_width / 2)
+    # Ring the group and tie both heads of each dummy to the ring
+    inner, ring_width = ring_units(drawing, spec, [*heads[0], *heads[-1]])
     exits.append(rail_exit(drawing, "VSS", inner, ring_width))
     drawing.close()
     return drawing, exits

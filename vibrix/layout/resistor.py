@@ -155,6 +155,41 @@ def _unit(drawing, x0, width, length):
     return heads
 
 
+def draw_units(drawing, width, lengths):
+    """Draw res_high_po units of one width side by side under one implant, and return their heads
+
+    Unit k stands at k times the pitch. The rpm, psdm and npc cover all of them
+    up to the longest unit's top head.
+    """
+    pitch = width + GAP_UM
+    heads = [_unit(drawing, k * pitch, width, length) for k, length in enumerate(lengths)]
+    top = max(lengths) + HEAD_UM
+    right = len(lengths) * pitch - GAP_UM
+    for layer, enclosure in (("rpm", RPM_ENCLOSURE), ("psdm", PSDM_ENCLOSURE), ("npc", NPC_ENCLOSURE)):
+        drawing.rect(layer, -enclosure, -HEAD_UM - enclosure, right + enclosure, top + enclosure)
+    return heads
+
+
+def ring_units(drawing, spec, grounded):
+    """Mark the drawn units as a group, ring it on VSS, and run each grounded head to the ring
+
+    A bottom head runs down to the ring's lower side and a top head up to its
+    upper side, on met1. Returns the ring's inner box and its width.
+    """
+    group = drawing.abutment_box()
+    drawing.mark("sub", group)
+    ring_width = spec["guard_ring"]["width_um"]
+    clearance = spec["guard_ring"]["clearance_um"]
+    inner = (group[0] - clearance, group[1] - clearance, group[2] + clearance, group[3] + clearance)
+    guard_ring("sub", inner, width=ring_width, net="VSS", drawing=drawing)
+    for x0, y0, x1, y1 in grounded:
+        if y0 < 0:
+            drawing.rect("met1", x0, inner[1] - ring_width / 2, x1, y1)
+        else:
+            drawing.rect("met1", x0, y0, x1, inner[3] + ring_width / 2)
+    return inner, ring_width
+
+
 def _tap_port(node, string):
     """Return the port of a tap, or None for a tap with no port"""
     return {string["vr_ad_tap"]: "VR_AD", string["vr_cm_tap"]: "VR_CM"}.get(node)
@@ -176,18 +211,10 @@ def res_string(spec, name="res_string", lengths=None):
     if len(lengths) != units:
         raise ValueError(f"{name}: {len(lengths)} lengths for a string of {units} units")
     drawing = Drawing(name)
-    pitch = width + GAP_UM
 
     # Draw the dummies and the units side by side
     dummy = string["unit_length_um"]
-    drawn = [dummy] + lengths + [dummy]
-    heads = [_unit(drawing, k * pitch, width, length) for k, length in enumerate(drawn)]
-    top = max(drawn) + HEAD_UM
-    right = len(drawn) * pitch - GAP_UM
-
-    # Cover every unit with one implant and marker each
-    for layer, enclosure in (("rpm", RPM_ENCLOSURE), ("psdm", PSDM_ENCLOSURE), ("npc", NPC_ENCLOSURE)):
-        drawing.rect(layer, -enclosure, -HEAD_UM - enclosure, right + enclosure, top + enclosure)
+    heads = draw_units(drawing, width, [dummy] + lengths + [dummy])
 
     # Join the units' heads node by node
     taps = []
@@ -206,20 +233,7 @@ def res_string(spec, name="res_string", lengths=None):
     end = heads[units][units % 2]
     drawing.port("VR_P", "met1", (end[0] + end[2]) / 2, (end[1] + end[3]) / 2)
 
-    # Mark the group and ring it
-    group = drawing.abutment_box()
-    drawing.mark("sub", group)
-    ring_width = spec["guard_ring"]["width_um"]
-    clearance = spec["guard_ring"]["clearance_um"]
-    inner = (group[0] - clearance, group[1] - clearance, group[2] + clearance, group[3] + clearance)
-    guard_ring("sub", inner, width=ring_width, net="VSS", drawing=drawing)
-
-    # Run VSS from the bottom head of unit 0 and both heads of each dummy to the ring
-    grounded = [heads[1][0], *heads[0], *heads[-1]]
-    for x0, y0, x1, y1 in grounded:
-        if y0 < 0:
-            drawing.rect("met1", x0, inner[1] - ring_width / 2, x1, y1)
-        else:
-            drawing.rect("met1", x0, y0, x1, inner[3] + ring_width / 2)
+    # Ring the group, and run VSS from the bottom head of unit 0 and both heads of each dummy to the ring
+    ring_units(drawing, spec, [heads[1][0], *heads[0], *heads[-1]])
     drawing.close()
     return drawing, taps
