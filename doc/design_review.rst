@@ -356,7 +356,7 @@ These rows come from the reference buffer cell, whose benches compare it with th
    * - B3
      - The buffer probe carried no wiring, and the drawn buffer's bare impedance at 100 MHz came out 1.40 times the probe's at tt, with 25.6% overshoot into 100 pF. The follower's drain held 17.4 fF of wiring, and every femtofarad there adds about 0.6 ohm at 100 MHz. At ss_hot the extracted cell's impedance at 1 and 100 MHz fits 29.6 ohm in series with 51 nH, against the 31.4 ohm and 28.3 nH in the spec's ``[buffer]``, beyond the 25% on L that row C1 allows.
      - serious
-     - The placement keeps the blocks of the loop net on one side with a short trunk, which cut the drain's wiring to 13.8 fF and brought the overshoot to 15.3 to 23.6%. The impedance stays 1.22 to 1.31 times the probe's, out of reach after three recorded attempts (Reference impedance, attempts 1 to 3), so the row ``reference_impedance`` is printed as a stretch row. The settling bench on the extracted block must carry the buffer as drawn.
+     - The placement keeps the blocks of the loop net on one side with a short trunk, which cut the drain's wiring to 13.8 fF and brought the overshoot, read 100 ns after the step, to 15.3 to 23.6%. The impedance stays 1.22 to 1.31 times the probe's, out of reach after three recorded attempts (Reference impedance, attempts 1 to 3), so the row ``reference_impedance`` is printed as a stretch row. The settling bench on the extracted block must carry the buffer as drawn.
      - The reference bench at three corners in the full sign-off run; ``benches/studies/buffer_variants.py``; later the settling bench (``frontend:spec:settling``).
    * - B4
      - The phase margin comes from the schematic with the loop broken at the follower's drain, because the extracted netlist has no port there. It gives 70.5 deg or more, while the extracted cell's 21.9% overshoot into 100 pF at tt belongs to about 46 deg in a second-order loop.
@@ -366,10 +366,15 @@ These rows come from the reference buffer cell, whose benches compare it with th
    * - B5
      - Over 40 mismatch samples at tt, the first replica stack, 1 uA through a replica of 0.25 um2 of gate, spread VR_P with a sigma of 17.7 mV and took it to 0.607 V at mean plus three sigma. The buffer's current spread with a sigma of 23 uA, from 99 to 196 uA. The bias runs on fingers of 0.5 um width, and the beta multiplier's diode and its degenerated device sit in separate rows.
      - moderate
-     - The replica stack has four times the devices and the current, with a quarter of the level shift, and a gate filter of about 100 kohm between the replica and VG, without which the faster VG raised the overshoot past 25% at tt and ff_cold. VR_P's sigma is now 13.5 mV, 0.513 to 0.594 V at three sigma. The current's sigma of 19.6 uA, 107 to 189 uA over the samples, stays, and the front end's current row must hold it.
+     - The replica stack has four times the devices and the current, with a quarter of the level shift, and a gate filter of about 100 kohm between the replica and VG. The filter slows VG's recovery past the bench's 100 ns window, and against the settled VR_P the overshoot into 100 pF stays above 25% at tt and ff_cold. VR_P's sigma is now 13.5 mV, 0.513 to 0.594 V at three sigma. The current's sigma of 19.6 uA, 107 to 189 uA over the samples, stays, and the front end's current row must hold it.
      - The stretch row ``reference_vr_p_mismatch`` in the full sign-off run; the section The reference buffer cell of the reference architecture study; later the current bench (``frontend:spec:supply_current``).
    * - B6
-     - At the plan's crossings the drawn buffer fails rows that hold at the corners. At ss, 1.62 V and -40 C the loop has no gain (466 ohm at 1 MHz) and VR_P reaches 0.6031 V. At ff, 1.62 V and 125 C VR_P falls to 0.469 V. The beta multiplier's current makes the buffer draw 106.1 to 213.7 uA over the crossings.
+     - At the plan's crossings the drawn buffer fails rows that hold at the corners. At ss, 1.62 V and -40 C the loop has no gain (466 ohm at 1 MHz) and VR_P reaches 0.6031 V. At ff, 1.62 V and 125 C VR_P falls to 0.469 V. These are not its extremes. VR_P follows the nfet threshold. It passes 0.6 V with slow devices at -40 C, most at 1.98 V, with slow devices at 27 C and 1.98 V, and with typical devices at -40 C and 1.98 V, and it falls below 0.5 V with fast devices at 125 C at every supply. The beta multiplier's current makes the buffer draw 106.1 to 213.7 uA over the crossings.
      - serious
      - None yet. Replicas that held VR_P inside 0.5 to 0.6 V at every crossing where the loop works did so only at about 0.59 V at tt, where the mismatch carries it past 0.6 V, so the cell keeps VR_P centred at the corners. The slow and cold crossing needs headroom for the follower, as row C2 says.
      - ``python benches/studies/reference_crossings.py`` at the six crossings, recorded in the reference architecture study; the pending rows ``vibrix:crossing:slow_cold``, ``vibrix:crossing:fast_hot_low_supply`` and ``vibrix:crossing:passives_skewed``.
+   * - B7
+     - With no capacitor on VR_P the extracted buffer oscillates at tt.
+     - minor
+     - None, because the block carries its decoupling. The user guide says so.
+     - No bench runs it bare. The loop bench covers 100 to 500 pF.

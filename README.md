@@ -139,7 +139,7 @@ The study VR_P charge compensation, in `doc/studies/reference_architecture.rst`,
 
 `reference_buffer` is the VR_P buffer that the compensation study chose, `fvf_mirror`, with its own bias. A flipped follower holds VR_P one VGS below its gate VG. Its drain drives a pfet, whose current a 1:12 nfet mirror pushes into VR_P, and an nfet mirror sinks 28 times its reference current from VR_P. A beta multiplier with a res_high_po degeneration of about 86 kohm gives about 1 uA in each branch at tt. A pfet copy of 4.5 times that current feeds the nfet mirror's reference, and a pfet mirror feeds the follower's drain with about 37 uA. A replica stack from VSS, fed with about 4 uA, sets VG through a gate filter of about 100 kohm: an nfet diode, a res_high_po level shift and an nfet diode whose source sits near VR_P, as the follower's does. A single nfet starts the beta multiplier from its zero-current state and stays off once the branches carry current. MOS capacitors hold VG and the pfet bias. Every device is an nfet_01v8, a pfet_01v8 or a res_high_po unit, and the device table `REFERENCE_BUFFER` in `vibrix/spec.py` gives every size.
 
-`vibrix.layout.buffer.reference_buffer` draws each row, capacitor and resistor of the table as a block in its own guard ring. Every MOS row has a dummy finger at each end, and the rows of two or more devices are common-centroid. The blocks stand in two stacks beside a channel of met3 trunks, one trunk for each net on each side. The blocks of the follower's drain come first and share one side, so that this net has one short trunk, because its capacitance sets the buffer's impedance at 100 MHz. `vibrix.netlists` writes the schematic from the same table, and a second view, `reference_buffer_loop`, with the loop broken at the follower's drain.
+`vibrix.layout.buffer.reference_buffer` draws each row, capacitor and resistor of the table as a block in its own guard ring. Every MOS row has a dummy finger at each end, and the rows of two or more devices are common-centroid. The blocks stand in two stacks beside a channel of met3 trunks, one trunk for each net on each side. The blocks of the follower's drain come first and share one side, so that this net has one short trunk, because its capacitance sets the buffer's impedance at 100 MHz. `vibrix.netlists` writes the schematic from the same table, and a second view, `reference_buffer_loop`, with the loop broken at the follower's drain. The buffer is stable only with its decoupling on VR_P, over the 100 to 500 pF for which its phase margin is given.
 
 | Port | Layer | Meaning |
 |---|---|---|
@@ -156,7 +156,7 @@ The study VR_P charge compensation, in `doc/studies/reference_architecture.rst`,
 | vr_p_v | operating point |
 | supply_ua | VDD current of the buffer with its bias, string excluded |
 | z_1mhz_ohm, z_100mhz_ohm | AC output impedance with no decoupling |
-| overshoot_pct | overshoot of VR_P after a 10 uA load step, into 100 pF and into 500 pF, the larger |
+| overshoot_pct | overshoot of VR_P past its value 100 ns after a 10 uA load step of 0.1 ns edges, into 100 pF and into 500 pF, the larger |
 | startup_ns | time for VR_P to stay within 1% of its final value after VDD ramps from 0 in 1 us, 150 pF on VR_P |
 | supply_ratio, z_100mhz_ratio | supply_ua and z_100mhz_ohm over the probe's |
 
@@ -176,6 +176,12 @@ The table gives the figures of `signoff run signoff/frontend.toml -v` on this re
 | Overshoot into 500 pF, % | 1.07 | 0.41 | 1.44 | |
 | Start-up, ns | 3425 | 3584 | 3183 | 10000 at most |
 | Phase margin, schematic, deg | 71.2 | 73.9 | 70.5 | 45 at least, stretch |
+
+VR_P holds 0.5 to 0.6 V at these three corners, but they are not its extremes. VR_P follows the nfet threshold. It passes 0.6 V with slow devices at -40 C, most at 1.98 V, with slow devices at 27 C and 1.98 V, and with typical devices at -40 C and 1.98 V, and it falls below 0.5 V with fast devices at 125 C at every supply.
+
+With no capacitor on VR_P the buffer oscillates, so the impedance figures with no decoupling are small-signal figures.
+
+VR_P keeps recovering for microseconds after the overshoot's window, as VG settles through the gate filter. Against the settled VR_P the overshoot into 100 pF is above 25% at tt and ff_cold, and into 500 pF it is several times the figures above.
 
 Over 40 mismatch samples at tt, VR_P has a sigma of 13.5 mV and reaches 0.5133 and 0.5941 V at mean minus and plus three sigma, inside the 0.5 to 0.6 V of the stretch row `reference_vr_p_mismatch`. The buffer's current spreads from 107 to 189 uA over the same samples, a sigma of 19.6 uA. These come from the same sign-off run.
 
